@@ -1,0 +1,45 @@
+# iguardmatch build and test
+
+PYTHON ?= python3
+DESIGNS := designs/primitives.toml
+CONFIGS := signoff/primitives.toml
+
+.PHONY: all layout netlists geomtest unit signoff test pending clean
+
+all: layout
+
+# Write every netlist and layout from source
+layout:
+	$(PYTHON) -m iguardmatch build --designs $(DESIGNS)
+
+netlists:
+	$(PYTHON) -m iguardmatch build --designs $(DESIGNS) --netlists-only
+
+# Check the drawn geometry of every cell
+geomtest:
+	$(PYTHON) -m iguardmatch.geomtest --designs $(DESIGNS) --gds-dir build/gds
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# Run the sign-off of every configuration; only SIGNOFF PASS is signed off
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+
+# The test command: each stage prints its time
+test:
+	@set -e; for stage in layout unit geomtest signoff pending; do \
+	  start=$$(date +%s); \
+	  $(MAKE) --no-print-directory PYTHON="$(PYTHON)" $$stage; \
+	  echo "== stage $$stage: $$(( $$(date +%s) - start )) s"; \
+	done
+
+clean:
+	rm -rf build

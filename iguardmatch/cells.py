@@ -1,0 +1,108 @@
+"""Sign-off cells from the design files"""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .fingers import ArrayLayout, FingerArray, schematic_devices
+from .geometry import Cell, GeometryError
+from .netlist import render
+from .ring import Ring
+
+# Space from the enclosed devices to the inner edge of a ring; it keeps the
+# tap's pSD more than pSD.j from every NFET gate and Metal1 clear of M1.e
+RING_CLEARANCE = 500
+DEVICE_LAYERS = ("ndiff", "pdiff", "poly", "m1", "m2")
+
+
+def nm(value, what):
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise GeometryError(f"{what} = {value!r} is not a number of microns")
+    scaled = round(value * 1000)
+    if abs(scaled - value * 1000) > 1e-6:
+        raise GeometryError(f"{what} = {value} um is finer than 1 nm")
+    return scaled
+
+
+@dataclass
+class Design:
+    """One sign-off cell: its layout, its schematic and what the geometry test expects."""
+
+    name: str
+    generator: str
+    layout: Cell
+    netlist: str
+    guarded: bool       # every MOS must sit inside a closed ring of its tap type
+    dummies: bool       # every row must end in a dummy at both ends
+
+
+def finger_params(name, entry, tap):
+    return FingerArray(
+        name=name, kind=entry["kind"], w=nm(entry["w_um"], f"{name} w_um"),
+        l=nm(entry["l_um"], f"{name} l_um"), fingers=entry["fingers"],
+        dummies=entry.get("dummies", 1), tap=tap)
+
+
+def fingers_design(entry, source):
+    params = finger_params(entry["name"], entry, tap=True)
+    layout = ArrayLayout(params).cell
+    netlist = render("fingers.spice.j2", name=params.name, ports=layout.ports,
+                     devices=schematic_devices(params), source=source,
+                     description=f"{params.model} finger array")
+    return Design(params.name, "fingers", layout, netlist, guarded=False,
+                  dummies=params.dummies > 0)
+
+
+def ring_design(entry, source):
+    name = entry["name"]
+    kind = entry["ring"]
+    inner = finger_params(f"{name}_array", entry["encloses"], tap=False)
+    want = "n" if kind == "substrate" else "p"
+    if inner.kind != want:
+        raise GeometryError(f"{name}: a {kind} ring guards {want}-type devices, not {inner.kind}")
+    array = ArrayLayout(inner)
+
+    # Ring around the devices
+    x0, y0, x1, y1 = array.cell.bbox(DEVICE_LAYERS)
+    box = (x0 - RING_CLEARANCE, y0 - RING_CLEARANCE, x1 + RING_CLEARANCE, y1 + RING_CLEARANCE)
+    ring = Ring(kind, box, width=nm(entry.get("width_um", 0.3), f"{name} width_um"),
+                pitch=nm(entry.get("pitch_um", 0.34), f"{name} pitch_um"))
+    cell = Cell(name)
+    cell.place(array.cell)
+    ring.draw(cell)
+
+    # Tie the dummy columns down to the ring
+    for cx0, cx1, low in array.rail_columns:
+        cell.add("m1", cx0, box[1] - 5, cx1, low + 5)
+
+    # Ports in the top cell
+    for label in array.cell.labels:
+        cell.labels.append(label)
+    cell.ports = ["G", "D", "S", ring.net]
+    netlist = render("fingers.spice.j2", name=name, ports=cell.ports,
+                     devices=schematic_devices(inner), source=source,
+                     description=f"{inner.model} finger array inside a {kind} ring")
+    return Design(name, "ring", cell, netlist, guarded=True, dummies=inner.dummies > 0)
+
+
+GENERATORS = {"fingers": fingers_design, "ring": ring_design}
+
+
+def load(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise GeometryError(f"design file {path} is missing")
+    except tomllib.TOMLDecodeError as err:
+        raise GeometryError(f"design file {path} is not TOML: {err}")
+    designs = []
+    for entry in data.get("cell", []):
+        generator = entry.get("generator")
+        if generator not in GENERATORS:
+            raise GeometryError(f"{path.name}: cell {entry.get('name')} names an unknown "
+                                f"generator {generator!r}")
+        designs.append(GENERATORS[generator](entry, path.as_posix()))
+    if not designs:
+        raise GeometryError(f"design file {path} lists no cells")
+    return designs

@@ -1,0 +1,239 @@
+"""MOS finger array"""
+
+from dataclasses import dataclass
+
+from .geometry import Cell, check_grid
+from .rules import GRID, RuleError, rule
+
+MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
+RAILS = {"n": "VSS", "p": "VDD"}
+
+# Vertical plan, relative to the bottom edge of the diffusion
+BUS_HEIGHT = 300        # Metal2 source and drain buses
+STRIP_WIDTH = rule("V1.a") + 2 * rule("V1.c")
+BAR_GAP = 250           # Metal1 space between the gate bar and the tap row
+
+
+def snap(value):
+    return (value // GRID) * GRID
+
+
+@dataclass(frozen=True)
+class FingerArray:
+    """Parameters of one finger array; sizes in nanometres."""
+
+    name: str
+    kind: str           # "n" or "p"
+    w: int              # finger width
+    l: int              # gate length
+    fingers: int
+    dummies: int = 1    # dummy gates at each end of the row
+    tap: bool = False   # body tap row under the array, for a cell without a ring
+
+    def __post_init__(self):
+        if self.kind not in MODELS:
+            raise ValueError(f"{self.name}: kind must be 'n' or 'p', not {self.kind!r}")
+        check_grid(self.w, f"{self.name} finger width")
+        check_grid(self.l, f"{self.name} gate length")
+        if not isinstance(self.fingers, int) or self.fingers < 1:
+            raise ValueError(f"{self.name}: fingers must be a whole number of at least 1")
+        if not isinstance(self.dummies, int) or self.dummies < 0:
+            raise ValueError(f"{self.name}: dummies must be a whole number of at least 0")
+        if self.l < rule("Gat.a"):
+            raise RuleError("Gat.a", f"{self.name}: gate length {self.l} nm is below "
+                            f"the minimum GatPoly width of {rule('Gat.a')} nm")
+        if self.w < rule("Act.a"):
+            raise RuleError("Act.a", f"{self.name}: finger width {self.w} nm is below "
+                            f"the minimum Activ width of {rule('Act.a')} nm")
+        least = rule("Cnt.a") + 2 * rule("Cnt.c")
+        if self.w < least:
+            raise RuleError("Cnt.c", f"{self.name}: finger width {self.w} nm leaves no room for "
+                            f"a contact with its Activ enclosure ({least} nm needed)")
+
+    @property
+    def model(self):
+        return MODELS[self.kind]
+
+    @property
+    def rail(self):
+        return RAILS[self.kind]
+
+    @property
+    def gates(self):
+        return self.fingers + 2 * self.dummies
+
+    # Nets of the diffusion regions, left to right
+    def region_nets(self):
+        nets = []
+        for j in range(self.gates + 1):
+            k = j - self.dummies
+            if 0 <= k <= self.fingers:
+                nets.append("S" if k % 2 == 0 else "D")
+            else:
+                nets.append(self.rail)
+        return nets
+
+    def gate_nets(self):
+        return [("G" if self.dummies <= k < self.dummies + self.fingers else self.rail)
+                for k in range(self.gates)]
+
+
+class ArrayLayout:
+    """The drawn array and the places that a caller connects to."""
+
+    def __init__(self, p: FingerArray):
+        self.p = p
+        self.cell = Cell(p.name)
+        self.rail_columns = []      # (x0, x1, y_bottom) of Metal1 on the rail net
+        self._draw()
+
+    def _draw(self):
+        p, c = self.p, self.cell
+        cnt_a, cnt_c, cnt_f = rule("Cnt.a"), rule("Cnt.c"), rule("Cnt.f")
+        end = cnt_c + cnt_a + cnt_f
+        inner = 2 * cnt_f + cnt_a
+        pitch = p.l + inner
+        w, l = p.w, p.l
+        diff, dcont = ("ndiff", "ndc") if p.kind == "n" else ("pdiff", "pdc")
+
+        # Place gates and contacts
+        gate_x = [end + k * pitch for k in range(p.gates)]
+        width = 2 * end + p.gates * l + (p.gates - 1) * inner
+        centres = [cnt_c + cnt_a // 2] + [x + l + cnt_f + cnt_a // 2 for x in gate_x]
+        nets = p.region_nets()
+        gate_nets = p.gate_nets()
+        self.width = width
+
+        # Well around a PMOS row
+        if p.kind == "p":
+            nw_c = rule("NW.c")
+            c.add("nwell", -nw_c, -nw_c, width + nw_c, w + nw_c)
+
+        # Diffusion and its contacts
+        c.add(diff, 0, 0, width, w)
+        for x in centres:
+            c.add(dcont, x - cnt_a // 2, cnt_c, x + cnt_a // 2, w - cnt_c)
+
+        # Gate poly, gate bar and poly contacts
+        pc_low = -rule("Gat.c") - rule("Cnt.d") - cnt_a
+        pc_high = pc_low + cnt_a
+        bar_low = pc_low - rule("Cnt.d")
+        bar_high = -rule("Gat.c")
+        pc_x = [snap(x + (l - cnt_a) // 2) for x in gate_x]
+        active = [k for k, net in enumerate(gate_nets) if net == "G"]
+        for k, x in enumerate(gate_x):
+            c.add("poly", x, bar_high, x + l, w + rule("Gat.c"))
+            pad_x0 = min(x, pc_x[k] - rule("Cnt.d"))
+            pad_x1 = max(x + l, pc_x[k] + cnt_a + rule("Cnt.d"))
+            if gate_nets[k] == "G":
+                continue
+            c.add("poly", pad_x0, bar_low, pad_x1, bar_high)
+            c.add("pc", pc_x[k], pc_low, pc_x[k] + cnt_a, pc_high)
+        bar_x0 = min(gate_x[active[0]], pc_x[active[0]] - rule("Cnt.d"))
+        bar_x1 = max(gate_x[active[-1]] + l, pc_x[active[-1]] + cnt_a + rule("Cnt.d"))
+        c.add("poly", bar_x0, bar_low, bar_x1, bar_high)
+        for k in active:
+            c.add("pc", pc_x[k], pc_low, pc_x[k] + cnt_a, pc_high)
+
+        # Metal1 gate bar, long enough for its area rule
+        m1_low, m1_high = pc_low - rule("M1.c1"), pc_high + rule("M1.c1")
+        g_x0 = pc_x[active[0]] - rule("M1.c1")
+        g_x1 = pc_x[active[-1]] + cnt_a + rule("M1.c1")
+        least = -(-rule("M1.d") // (m1_high - m1_low))
+        if g_x1 - g_x0 < least:
+            grow = snap((least - (g_x1 - g_x0) + 2 * GRID - 1) // 2 + GRID)
+            g_x0, g_x1 = g_x0 - grow, g_x1 + grow
+        c.add("m1", g_x0, m1_low, g_x1, m1_high)
+        # Label the bar beside its first contact, off the cut
+        c.label("G", "m1", pc_x[active[0]] - rule("M1.c1") // 2 // GRID * GRID,
+                snap((m1_low + m1_high) // 2))
+        self.gate_bar = (g_x0, m1_low, g_x1, m1_high)
+
+        # Buses above the row: drain, then source
+        d_low = w + rule("Gat.c") + 20
+        s_low = d_low + BUS_HEIGHT + 250
+        bus_low = {"D": d_low, "S": s_low}
+        # Label each bus over a strip of the other net, where it has no via
+        other = {"D": "S", "S": "D"}
+        for net, low in bus_low.items():
+            c.add("m2", 0, low, width, low + BUS_HEIGHT)
+            x = next(x for x, n in zip(centres, nets) if n == other[net])
+            c.label(net, "m2", x, low + BUS_HEIGHT // 2)
+
+        # Metal1 strips, vias and the dummy ties
+        half = STRIP_WIDTH // 2
+        strip_low = cnt_c - rule("M1.c1")
+        strip_high = w - cnt_c + rule("M1.c1")
+        via = rule("V1.a") + 2 * rule("M2.c")
+        for j, (x, net) in enumerate(zip(centres, nets)):
+            x0, x1 = x - half, x + half
+            if net in bus_low:
+                low = bus_low[net]
+                top = low + BUS_HEIGHT
+                c.add("m1", x0, strip_low, x1, top)
+                v0 = low + (BUS_HEIGHT - via) // 2
+                c.add("via1", x - via // 2, v0, x + via // 2, v0 + via)
+            else:
+                c.add("m1", x0, m1_low, x1, strip_high)
+                self.rail_columns.append((x0, x1, m1_low))
+
+        # Tie each run of dummy gates to the rail columns beside it
+        for side in (range(p.dummies), range(p.gates - p.dummies, p.gates)):
+            ks = list(side)
+            if not ks:
+                continue
+            if ks[0] == 0:
+                x0 = centres[0] - half
+                x1 = pc_x[ks[-1]] + cnt_a + rule("M1.c1")
+            else:
+                x0 = pc_x[ks[0]] - rule("M1.c1")
+                x1 = centres[-1] + half
+            c.add("m1", x0, m1_low, x1, m1_high)
+
+        # Body tap row
+        if p.tap:
+            self._tap(width, m1_low)
+        c.ports = ["G", "D", "S"] + ([p.rail] if p.tap else [])
+
+    def _tap(self, width, m1_low):
+        p, c = self.p, self.cell
+        cnt_a, cnt_b, cnt_c = rule("Cnt.a"), rule("Cnt.b"), rule("Cnt.c")
+        tap, cont = ("psd", "psc") if p.kind == "n" else ("nsd", "nsc")
+        high = m1_low - BAR_GAP
+        low = high - (cnt_a + 2 * cnt_c)
+        c.add(tap, 0, low, width, high)
+        c.add("m1", 0, low, width, high)
+        for x in contact_row(0, width, cnt_a, cnt_a + cnt_b, cnt_c):
+            c.add(cont, x, low + cnt_c, x + cnt_a, high - cnt_c)
+        for x0, x1, _ in self.rail_columns:
+            c.add("m1", x0, high - GRID, x1, m1_low + GRID)
+        if p.kind == "p":
+            c.add("nwell", -rule("NW.c"), low - rule("NW.e"), width + rule("NW.c"), 0)
+        # Label the end of the row, which no contact reaches
+        c.label(p.rail, "m1", snap(cnt_c // 2), snap((low + high) // 2))
+
+
+def contact_row(x0, x1, size, pitch, margin):
+    """Left edges of contacts centred in [x0, x1] at the given pitch."""
+    room = x1 - x0 - 2 * margin
+    if room < size:
+        return []
+    count = (room - size) // pitch + 1
+    used = (count - 1) * pitch + size
+    start = snap(x0 + margin + (room - used) // 2)
+    return [start + i * pitch for i in range(count)]
+
+
+def schematic_devices(p: FingerArray):
+    """Devices for the netlist template, from the parameters alone."""
+    devices = [dict(name="XM1", d="D", g="G", s="S", b=p.rail, model=p.model,
+                    w=p.w, l=p.l, m=p.fingers)]
+
+    # A dummy beside an active finger shares its diffusion, so it is a real
+    # device that is held off; dummies further out are shorted and LVS drops them
+    if p.dummies:
+        inner = {"left": "S", "right": "S" if p.fingers % 2 == 0 else "D"}
+        for side, net in inner.items():
+            devices.append(dict(name=f"XMD{side[0].upper()}", d=net, g=p.rail, s=p.rail,
+                                b=p.rail, model=p.model, w=p.w, l=p.l, m=1))
+    return devices

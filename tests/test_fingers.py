@@ -1,0 +1,95 @@
+"""Finger array generator and its schematic"""
+
+import pytest
+
+from iguardmatch import cells
+from iguardmatch.fingers import ArrayLayout, FingerArray, schematic_devices
+from iguardmatch.netlist import render
+from iguardmatch.rules import RuleError
+
+
+def array(**changes):
+    values = dict(name="igm_t", kind="n", w=1000, l=130, fingers=4, dummies=1, tap=True)
+    values.update(changes)
+    return FingerArray(**values)
+
+
+@pytest.mark.parametrize("field, good, bad, rule", [
+    ("l", 130, 125, "Gat.a"),
+    ("w", 300, 295, "Cnt.c"),
+    ("w", 150, 145, "Act.a"),
+])
+def test_sizes_at_and_past_each_rule(field, good, bad, rule):
+    if field == "w" and good < 300:
+        with pytest.raises(RuleError, match="Cnt.c"):
+            array(**{field: good})
+    else:
+        array(**{field: good})
+    with pytest.raises(RuleError) as err:
+        array(**{field: bad})
+    assert err.value.rule == rule
+    assert "SG13G2 Layout Rules" in str(err.value)
+
+
+@pytest.mark.parametrize("changes, message", [
+    (dict(kind="x"), "kind must be"),
+    (dict(fingers=0), "fingers must be"),
+    (dict(dummies=-1), "dummies must be"),
+    (dict(w=1002), "off the 5 nm grid"),
+])
+def test_bad_parameters(changes, message):
+    with pytest.raises(ValueError, match=message):
+        array(**changes)
+
+
+def test_region_nets_even_and_odd():
+    assert array(fingers=4).region_nets() == ["VSS", "S", "D", "S", "D", "S", "VSS"]
+    assert array(fingers=3, kind="p").region_nets() == ["VDD", "S", "D", "S", "D", "VDD"]
+    assert array(fingers=2, dummies=0).region_nets() == ["S", "D", "S"]
+
+
+def test_schematic_dummies_follow_the_end_diffusion():
+    even = {d["name"]: d for d in schematic_devices(array(fingers=4))}
+    odd = {d["name"]: d for d in schematic_devices(array(fingers=3))}
+    assert (even["XMDL"]["d"], even["XMDR"]["d"]) == ("S", "S")
+    assert (odd["XMDL"]["d"], odd["XMDR"]["d"]) == ("S", "D")
+    assert all(d["g"] == "VSS" for n, d in odd.items() if n != "XM1")
+    assert [d["name"] for d in schematic_devices(array(dummies=0))] == ["XM1"]
+
+
+def test_netlist_text():
+    params = array(fingers=4, w=2000, l=500)
+    text = render("fingers.spice.j2", name="igm_t", ports=["G", "D", "S", "VSS"],
+                  devices=schematic_devices(params), source="test", description="test")
+    assert ".subckt igm_t G D S VSS" in text
+    assert "XM1 D G S VSS sg13_lv_nmos w=2.0u l=0.5u ng=1 m=4" in text
+    assert text.rstrip().endswith(".ends igm_t")
+
+
+def test_layout_counts_match_parameters():
+    layout = ArrayLayout(array(fingers=4, dummies=1)).cell
+    gates = [r for r in layout.rects if r.layer == "poly" and r.y1 > 1000]
+    assert len(gates) == 6
+    assert layout.ports == ["G", "D", "S", "VSS"]
+    layout.check_labels()
+
+
+def test_design_file_errors(tmp_path):
+    bad = tmp_path / "bad.toml"
+    bad.write_text("[[cell]]\nname = 'x'\ngenerator = 'nosuch'\n")
+    with pytest.raises(ValueError, match="unknown generator"):
+        cells.load(bad)
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[cell]\nname = \n")
+    with pytest.raises(ValueError, match="not TOML"):
+        cells.load(garbled)
+    with pytest.raises(ValueError, match="missing"):
+        cells.load(tmp_path / "none.toml")
+
+
+def test_ring_guards_its_own_type(tmp_path):
+    wrong = tmp_path / "wrong.toml"
+    wrong.write_text("[[cell]]\nname = 'x'\ngenerator = 'ring'\nring = 'nwell'\n"
+                     "encloses = { kind = 'n', w_um = 1.0, l_um = 0.13, fingers = 2 }\n")
+    with pytest.raises(ValueError, match="guards p-type"):
+        cells.load(wrong)

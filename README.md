@@ -1,0 +1,90 @@
+# iguardmatch
+
+iguardmatch is a Python library that draws matched layout primitives for the
+IHP SG13G2 process and, from them, the double-tail clocked comparator of a
+3-bit streaming flash converter. Every view is generated from source: Python
+writes the schematic netlists through Jinja2 templates and writes Magic Tcl
+that paints each layout against the kit's Magic technology file. Magic, run in
+batch mode, writes the GDS.
+
+This release holds the MOS finger array and the substrate and n-well guard
+rings. The differential pairs, the current mirrors and the comparator are not
+built yet, and each of their rows stands in `signoff/pending`.
+
+## Set-up
+
+You need the IHP SG13G2 kit under `$PDK_ROOT` (the folder that holds
+`ihp-sg13g2`), Magic, Netgen, KLayout, ngspice, GNU Make and Python 3.11 with
+the packages of `pyproject.toml`. You also need `signoff`, the sign-off command
+of this project. It runs the kit's KLayout DRC deck, Magic and Netgen LVS,
+Magic R and C extraction and the benches, and compares the project's copy of
+the specification with the locked one. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
+the pending list, which is not a sign-off.
+
+    pip install -e ".[test]"
+    make          # every layout and netlist from source, into build/
+    make test     # unit tests, geometry test, then signoff run on every configuration
+
+`make test` is the test command, and `.ci/run` calls it after it installs the
+packages. It prints `signoff/pending` at the end.
+
+The requirements allow a KLayout (klayout.db) emitter for an installation
+without a Magic technology file. The kit ships one, so that emitter is not
+built.
+
+## Cells
+
+| Cell | Generator | Contents |
+|---|---|---|
+| igm_fingers_n | finger array | sg13_lv_nmos, 4 fingers of 1 um by 0.13 um, a dummy at each end, substrate tap row |
+| igm_fingers_p | finger array | sg13_lv_pmos, 4 fingers of 2 um by 0.5 um, a dummy at each end, n-well tap row |
+| igm_ring_substrate | substrate ring | sg13_lv_nmos, 2 fingers of 2 um by 0.5 um with end dummies, inside a p+ tap ring |
+| igm_ring_nwell | n-well ring | sg13_lv_pmos, 3 fingers of 1 um by 0.13 um with end dummies, inside an n+ tap ring in NWell |
+
+The parameters of each cell are in `designs/primitives.toml`. Every port is
+labelled on metal in the top cell.
+
+| Port | Layer | Net |
+|---|---|---|
+| G | Metal1 | gate bar under the row |
+| D | Metal2 | drain bus above the row |
+| S | Metal2 | source bus above the drain bus |
+| VSS or VDD | Metal1 | tap row or ring, which is also the body |
+
+Dummy gates are tied to the body rail (VSS for NMOS, VDD for PMOS), as is the
+outer diffusion of each dummy. A dummy whose inner diffusion is shared with an
+active finger is a real device that is held off, so it appears in the
+schematic netlist.
+
+## Layout
+
+    python -m iguardmatch build [CELL ...]     # build/netlist, build/tcl, build/mag, build/gds
+    python -m iguardmatch.geomtest --designs designs/primitives.toml
+
+A cell is a set of rectangles on Magic layer types, labels and instances, in
+integer nanometres on the 5 nm grid. An off-grid coordinate, an unknown layer,
+an empty rectangle or a Magic run that reports an error stops the build with a
+message and leaves no GDS for that cell. Every rule value that the generators
+use is kept once in `iguardmatch/rules.py` under its name in "SG13G2 Layout
+Rules", and a size below a rule is refused with that rule's name.
+
+The geometry test reads the GDS alone with klayout.db. It finds each gate
+(GatPoly over Activ), traces the nets from the port labels, and groups gates
+that share a gate net and a pair of diffusion nets into devices. A gate on the
+body rail is a dummy. The test fails when a row that has dummies, or a cell
+that is declared with dummies, lacks a dummy at either end, when a guarded cell
+holds no closed tap ring, and when a MOS of a guarded cell lies outside a
+closed ring of its own tap type.
+
+## Sign-off
+
+`signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml`,
+which is copied from the shared lock with
+
+    rsync -rl --exclude pending ../shared/lock/ .
+
+and lists all eight primitive cells with resistance and capacitance
+extraction (`parasitics = "rc"`), the pair and mirror benches, and the faults.
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the
+project before it rebuilds the layout.
