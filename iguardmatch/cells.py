@@ -8,6 +8,7 @@ from .fingers import ArrayLayout, FingerArray, schematic_devices
 from .geometry import Cell, GeometryError
 from .netlist import render
 from .ring import Ring
+from .rules import RuleError, rule
 
 # Space from the enclosed devices to the inner edge of a ring; it keeps the
 # tap's pSD more than pSD.j from every NFET gate and Metal1 clear of M1.e
@@ -61,6 +62,9 @@ def ring_design(entry, source):
     if inner.kind != want:
         raise GeometryError(f"{name}: a {kind} ring guards {want}-type devices, not {inner.kind}")
     array = ArrayLayout(inner)
+    for rule_name in ("pSD.j", "M1.e", "Act.b"):
+        if RING_CLEARANCE < rule(rule_name):
+            raise RuleError(rule_name, f"{name}: ring clearance {RING_CLEARANCE} nm is too small")
 
     # Ring around the devices
     x0, y0, x1, y1 = array.cell.bbox(DEVICE_LAYERS)

@@ -10,8 +10,45 @@ RAILS = {"n": "VSS", "p": "VDD"}
 
 # Vertical plan, relative to the bottom edge of the diffusion
 BUS_HEIGHT = 300        # Metal2 source and drain buses
+BUS_GAP = 250           # Metal2 space between the buses
 STRIP_WIDTH = rule("V1.a") + 2 * rule("V1.c")
 BAR_GAP = 250           # Metal1 space between the gate bar and the tap row
+
+
+def check_plan(p):
+    """Check the fixed spacings of the plan against the rules they must meet."""
+    cnt_a, cnt_c, cnt_f = rule("Cnt.a"), rule("Cnt.c"), rule("Cnt.f")
+    pitch = p.l + 2 * cnt_f + cnt_a
+    via = rule("V1.a") + 2 * rule("M2.c")
+    width = 2 * (cnt_c + cnt_a + cnt_f) + p.gates * p.l + (p.gates - 1) * (pitch - p.l)
+
+    # Poly of a dummy next to the poly bar of the first active gate
+    pc_offset = snap((p.l - cnt_a) // 2)
+    pad_right = max(p.l, pc_offset + cnt_a + rule("Cnt.d"))
+    bar_left = pitch + min(0, pc_offset - rule("Cnt.d"))
+    pad_gap = bar_left - pad_right
+
+    checks = [
+        ("Act.c", cnt_c + cnt_a + cnt_f, "diffusion past the outer gate"),
+        ("Cnt.e", rule("Gat.c") + rule("Cnt.d"), "poly contact to Activ"),
+        ("M1.a", STRIP_WIDTH, "Metal1 strip width"),
+        ("M1.b", pitch - STRIP_WIDTH, "Metal1 strip space"),
+        ("Gat.d", rule("Gat.c"), "poly bar to Activ"),
+        ("M1.b", cnt_c + rule("Gat.c") + rule("Cnt.d") - 2 * rule("M1.c1"),
+         "Metal1 strip to gate bar"),
+        ("M1.b", BAR_GAP, "gate bar to tap row"),
+        ("V1.b", pitch - via, "via space along a bus"),
+        ("M2.a", BUS_HEIGHT, "bus width"),
+        ("M2.b", BUS_GAP, "bus space"),
+        ("M2.d", width * BUS_HEIGHT, "bus area"),
+        ("M2.c1", (BUS_HEIGHT - via) // 2, "bus enclosure of a via"),
+        ("V1.c1", (BUS_HEIGHT - via) // 2, "strip end past a via"),
+        ("Gat.b", pad_gap, "dummy pad to gate bar"),
+        ("M1.b", pitch - cnt_a - 2 * rule("M1.c1"), "dummy tie to gate bar"),
+    ]
+    for name, value, what in checks:
+        if value < rule(name):
+            raise RuleError(name, f"{p.name}: {what} is {value} nm, below {rule(name)} nm")
 
 
 def snap(value):
@@ -89,6 +126,7 @@ class ArrayLayout:
 
     def _draw(self):
         p, c = self.p, self.cell
+        check_plan(p)
         cnt_a, cnt_c, cnt_f = rule("Cnt.a"), rule("Cnt.c"), rule("Cnt.f")
         end = cnt_c + cnt_a + cnt_f
         inner = 2 * cnt_f + cnt_a
@@ -151,7 +189,7 @@ class ArrayLayout:
 
         # Buses above the row: drain, then source
         d_low = w + rule("Gat.c") + 20
-        s_low = d_low + BUS_HEIGHT + 250
+        s_low = d_low + BUS_HEIGHT + BUS_GAP
         bus_low = {"D": d_low, "S": s_low}
         # Label each bus over a strip of the other net, where it has no via
         other = {"D": "S", "S": "D"}

@@ -11,7 +11,6 @@ import klayout.db as kdb
 ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0)
 PSD, NWELL = (14, 0), (31, 0)
 METAL1_TEXT, METAL2_TEXT = (8, 25), (10, 25)
-METAL1_PIN, METAL2_PIN = (8, 2), (10, 2)
 
 
 class GdsError(RuntimeError):
@@ -225,20 +224,15 @@ def summary(report):
     return "\n".join(lines)
 
 
-def run_designs(designs_path, gds_dir):
-    from . import cells
-    failed = 0
-    for design in cells.load(designs_path):
-        path = Path(gds_dir) / f"{design.name}.gds"
-        try:
-            report = check(path, guarded=design.guarded, dummies=design.dummies)
-        except GdsError as err:
-            print(f"FAIL {design.name}: {err}")
-            failed += 1
-            continue
-        print(summary(report), flush=True)
-        failed += bool(report.failures)
-    return failed
+def check_and_print(path, guarded, dummies):
+    """Check one GDS, print the outcome and return 1 if it failed."""
+    try:
+        report = check(path, guarded=guarded, dummies=dummies)
+    except GdsError as err:
+        print(f"FAIL {err}", flush=True)
+        return 1
+    print(summary(report), flush=True)
+    return int(bool(report.failures))
 
 
 def main(argv=None):
@@ -255,22 +249,21 @@ def main(argv=None):
     if not args.gds and not args.designs:
         parser.error("give GDS files or --designs")
 
+    # Cells of a design file carry their own expectations
+    jobs = [(path, args.guarded, args.dummies) for path in args.gds]
     failed = 0
     if args.designs:
+        from . import cells
         try:
-            failed += run_designs(args.designs, args.gds_dir)
+            designs = cells.load(args.designs)
         except (OSError, ValueError) as err:
             print(f"FAIL {args.designs}: {err}")
+            designs = []
             failed += 1
-    for path in args.gds:
-        try:
-            report = check(path, guarded=args.guarded, dummies=args.dummies)
-        except GdsError as err:
-            print(f"FAIL {err}")
-            failed += 1
-            continue
-        print(summary(report), flush=True)
-        failed += bool(report.failures)
+        jobs += [(Path(args.gds_dir) / f"{d.name}.gds", d.guarded, d.dummies) for d in designs]
+
+    for job in jobs:
+        failed += check_and_print(*job)
     print("geometry test: " + ("FAIL" if failed else "PASS"))
     return 1 if failed else 0
 

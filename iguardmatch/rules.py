@@ -11,19 +11,15 @@ RULES = {
     "Act.a": 150,       # min Activ width
     "Act.b": 210,       # min Activ space
     "Act.c": 230,       # min Activ drain/source extension past GatPoly
-    "Act.d": 122_000,   # min Activ area
 
     # GatPoly
     "Gat.a": 130,       # min GatPoly width (1.2 V channel length)
     "Gat.b": 180,       # min GatPoly space
     "Gat.c": 180,       # min GatPoly end cap past Activ
     "Gat.d": 70,        # min GatPoly space to Activ
-    "Gat.e": 90_000,    # min GatPoly area
 
     # NWell
-    "NW.a": 620,        # min NWell width
     "NW.c": 310,        # min NWell enclosure of P+Activ
-    "NW.d": 310,        # min NWell space to N+Activ outside it
     "NW.e": 240,        # min NWell enclosure of an N+Activ well tie
 
     # pSD
@@ -56,9 +52,6 @@ RULES = {
     "M2.c": 5,          # min Metal2 enclosure of Via1
     "M2.c1": 50,        # min Metal2 end cap enclosure of Via1
     "M2.d": 144_000,    # min Metal2 area
-
-    # Latch-up
-    "LU.b": 20_000,     # max distance from N+Activ in PWell to a pSD tie
 }
 
 # Cite a rule by name

@@ -2,7 +2,7 @@
 
 import pytest
 
-from iguardmatch import cells
+from iguardmatch import cells, fingers
 from iguardmatch.fingers import ArrayLayout, FingerArray, schematic_devices
 from iguardmatch.netlist import render
 from iguardmatch.rules import RuleError
@@ -17,18 +17,32 @@ def array(**changes):
 @pytest.mark.parametrize("field, good, bad, rule", [
     ("l", 130, 125, "Gat.a"),
     ("w", 300, 295, "Cnt.c"),
-    ("w", 150, 145, "Act.a"),
 ])
 def test_sizes_at_and_past_each_rule(field, good, bad, rule):
-    if field == "w" and good < 300:
-        with pytest.raises(RuleError, match="Cnt.c"):
-            array(**{field: good})
-    else:
-        array(**{field: good})
+    array(**{field: good})
     with pytest.raises(RuleError) as err:
         array(**{field: bad})
     assert err.value.rule == rule
     assert "SG13G2 Layout Rules" in str(err.value)
+
+
+def test_width_below_activ_rule():
+    with pytest.raises(RuleError) as err:
+        array(w=145)
+    assert err.value.rule == "Act.a"
+
+
+@pytest.mark.parametrize("constant, good, bad, rule", [
+    ("BUS_GAP", 210, 205, "M2.b"),
+    ("BAR_GAP", 180, 175, "M1.b"),
+])
+def test_plan_spacings_at_and_past_each_rule(monkeypatch, constant, good, bad, rule):
+    monkeypatch.setattr(fingers, constant, good)
+    fingers.check_plan(array())
+    monkeypatch.setattr(fingers, constant, bad)
+    with pytest.raises(RuleError) as err:
+        fingers.check_plan(array())
+    assert err.value.rule == rule
 
 
 @pytest.mark.parametrize("changes, message", [

@@ -112,7 +112,7 @@ def test_missing_gds_fails(tmp_path, capsys):
 
 
 def test_garbled_gds_fails(capsys):
-    assert geomtest.main([str(CASES / "garbled.gds")]) == 1
+    assert geomtest.main([str(CASES / "garbled_gds.txt")]) == 1
     assert "not a readable GDS" in capsys.readouterr().out
 
 
