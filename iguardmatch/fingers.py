@@ -15,21 +15,33 @@ STRIP_WIDTH = rule("V1.a") + 2 * rule("V1.c")
 BAR_GAP = 250           # Metal1 space between the gate bar and the tap row
 
 
+def row_plan(p):
+    """End diffusion, gate pitch, row width and poly contact offset of a row."""
+    cnt_a, cnt_c, cnt_f = rule("Cnt.a"), rule("Cnt.c"), rule("Cnt.f")
+    end = cnt_c + cnt_a + cnt_f
+    pitch = p.l + 2 * cnt_f + cnt_a
+    width = 2 * end + p.gates * p.l + (p.gates - 1) * (pitch - p.l)
+    pc_offset = snap((p.l - cnt_a) // 2)
+    return end, pitch, width, pc_offset
+
+
+def poly_span(x, l, pc_offset):
+    """Left and right edges of the poly that holds a gate's contact."""
+    return (min(x, x + pc_offset - rule("Cnt.d")),
+            max(x + l, x + pc_offset + rule("Cnt.a") + rule("Cnt.d")))
+
+
 def check_plan(p):
     """Check the fixed spacings of the plan against the rules they must meet."""
-    cnt_a, cnt_c, cnt_f = rule("Cnt.a"), rule("Cnt.c"), rule("Cnt.f")
-    pitch = p.l + 2 * cnt_f + cnt_a
+    cnt_a, cnt_c = rule("Cnt.a"), rule("Cnt.c")
+    end, pitch, width, pc_offset = row_plan(p)
     via = rule("V1.a") + 2 * rule("M2.c")
-    width = 2 * (cnt_c + cnt_a + cnt_f) + p.gates * p.l + (p.gates - 1) * (pitch - p.l)
 
-    # Poly of a dummy next to the poly bar of the first active gate
-    pc_offset = snap((p.l - cnt_a) // 2)
-    pad_right = max(p.l, pc_offset + cnt_a + rule("Cnt.d"))
-    bar_left = pitch + min(0, pc_offset - rule("Cnt.d"))
-    pad_gap = bar_left - pad_right
+    # Poly pad of a dummy next to the poly bar of the first active gate
+    pad_gap = poly_span(pitch, p.l, pc_offset)[0] - poly_span(0, p.l, pc_offset)[1]
 
     checks = [
-        ("Act.c", cnt_c + cnt_a + cnt_f, "diffusion past the outer gate"),
+        ("Act.c", end, "diffusion past the outer gate"),
         ("Cnt.e", rule("Gat.c") + rule("Cnt.d"), "poly contact to Activ"),
         ("M1.a", STRIP_WIDTH, "Metal1 strip width"),
         ("M1.b", pitch - STRIP_WIDTH, "Metal1 strip space"),
@@ -128,19 +140,15 @@ class ArrayLayout:
         p, c = self.p, self.cell
         check_plan(p)
         cnt_a, cnt_c, cnt_f = rule("Cnt.a"), rule("Cnt.c"), rule("Cnt.f")
-        end = cnt_c + cnt_a + cnt_f
-        inner = 2 * cnt_f + cnt_a
-        pitch = p.l + inner
+        end, pitch, width, pc_offset = row_plan(p)
         w, l = p.w, p.l
         diff, dcont = ("ndiff", "ndc") if p.kind == "n" else ("pdiff", "pdc")
 
         # Place gates and contacts
         gate_x = [end + k * pitch for k in range(p.gates)]
-        width = 2 * end + p.gates * l + (p.gates - 1) * inner
         centres = [cnt_c + cnt_a // 2] + [x + l + cnt_f + cnt_a // 2 for x in gate_x]
         nets = p.region_nets()
         gate_nets = p.gate_nets()
-        self.width = width
 
         # Well around a PMOS row
         if p.kind == "p":
@@ -157,18 +165,17 @@ class ArrayLayout:
         pc_high = pc_low + cnt_a
         bar_low = pc_low - rule("Cnt.d")
         bar_high = -rule("Gat.c")
-        pc_x = [snap(x + (l - cnt_a) // 2) for x in gate_x]
+        pc_x = [x + pc_offset for x in gate_x]
         active = [k for k, net in enumerate(gate_nets) if net == "G"]
         for k, x in enumerate(gate_x):
             c.add("poly", x, bar_high, x + l, w + rule("Gat.c"))
-            pad_x0 = min(x, pc_x[k] - rule("Cnt.d"))
-            pad_x1 = max(x + l, pc_x[k] + cnt_a + rule("Cnt.d"))
             if gate_nets[k] == "G":
                 continue
+            pad_x0, pad_x1 = poly_span(x, l, pc_offset)
             c.add("poly", pad_x0, bar_low, pad_x1, bar_high)
             c.add("pc", pc_x[k], pc_low, pc_x[k] + cnt_a, pc_high)
-        bar_x0 = min(gate_x[active[0]], pc_x[active[0]] - rule("Cnt.d"))
-        bar_x1 = max(gate_x[active[-1]] + l, pc_x[active[-1]] + cnt_a + rule("Cnt.d"))
+        bar_x0 = poly_span(gate_x[active[0]], l, pc_offset)[0]
+        bar_x1 = poly_span(gate_x[active[-1]], l, pc_offset)[1]
         c.add("poly", bar_x0, bar_low, bar_x1, bar_high)
         for k in active:
             c.add("pc", pc_x[k], pc_low, pc_x[k] + cnt_a, pc_high)
@@ -185,7 +192,6 @@ class ArrayLayout:
         # Label the bar beside its first contact, off the cut
         c.label("G", "m1", pc_x[active[0]] - rule("M1.c1") // 2 // GRID * GRID,
                 snap((m1_low + m1_high) // 2))
-        self.gate_bar = (g_x0, m1_low, g_x1, m1_high)
 
         # Buses above the row: drain, then source
         d_low = w + rule("Gat.c") + 20
