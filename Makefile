@@ -4,9 +4,9 @@ PYTHON ?= python3
 DESIGNS := designs/primitives.toml
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all layout netlists geomtest unit signoff test pending clean
+.PHONY: all layout netlists benches geomtest unit signoff test pending clean
 
-all: layout
+all: layout benches
 
 # Write every netlist and layout from source
 layout:
@@ -14,6 +14,10 @@ layout:
 
 netlists:
 	$(PYTHON) -m iguardmatch build --designs $(DESIGNS) --netlists-only
+
+# Write the testbench decks
+benches:
+	$(PYTHON) -m iguardmatch.benches
 
 # Check the drawn geometry of every cell
 geomtest:
@@ -35,7 +39,7 @@ pending:
 
 # The test command: each stage prints its time
 test:
-	@set -e; for stage in layout unit geomtest signoff pending; do \
+	@set -e; for stage in layout benches unit geomtest signoff pending; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory PYTHON="$(PYTHON)" $$stage; \
 	  echo "== stage $$stage: $$(( $$(date +%s) - start )) s"; \

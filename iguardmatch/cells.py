@@ -7,6 +7,8 @@ from pathlib import Path
 from .fingers import ArrayLayout, FingerArray, schematic_devices
 from .geometry import Cell, GeometryError
 from .netlist import render
+from .pair import Pair, PairLayout
+from .pair import schematic_devices as pair_devices
 from .ring import Ring
 from .rules import RuleError, rule
 
@@ -35,6 +37,7 @@ class Design:
     netlist: str
     guarded: bool       # every MOS must sit inside a closed ring of its tap type
     dummies: bool       # every row must end in a dummy at both ends
+    centroid: bool = False  # the devices form one common-centroid group
 
 
 def finger_params(name, entry, tap):
@@ -47,11 +50,37 @@ def finger_params(name, entry, tap):
 def fingers_design(entry, source):
     params = finger_params(entry["name"], entry, tap=True)
     layout = ArrayLayout(params).cell
-    netlist = render("fingers.spice.j2", name=params.name, ports=layout.ports,
+    netlist = render("devices.spice.j2", name=params.name, ports=layout.ports,
                      devices=schematic_devices(params), source=source,
                      description=f"{params.model} finger array")
     return Design(params.name, "fingers", layout, netlist, guarded=False,
                   dummies=params.dummies > 0)
+
+
+def guard(name, inner, rail_columns, kind, entry):
+    """Place a drawn cell inside a tap ring and tie its rail columns to the ring."""
+    for rule_name in ("pSD.j", "M1.e", "Act.b"):
+        if RING_CLEARANCE < rule(rule_name):
+            raise RuleError(rule_name, f"{name}: ring clearance {RING_CLEARANCE} nm is too small")
+
+    # Ring around the devices
+    x0, y0, x1, y1 = inner.bbox(DEVICE_LAYERS)
+    box = (x0 - RING_CLEARANCE, y0 - RING_CLEARANCE, x1 + RING_CLEARANCE, y1 + RING_CLEARANCE)
+    ring = Ring(kind, box, width=nm(entry.get("width_um", 0.3), f"{name} width_um"),
+                pitch=nm(entry.get("pitch_um", 0.34), f"{name} pitch_um"))
+    cell = Cell(name)
+    cell.place(inner)
+    ring.draw(cell)
+
+    # Tie the dummy columns down to the ring
+    for cx0, cx1, low in rail_columns:
+        cell.add("m1", cx0, box[1] - 5, cx1, low + 5)
+
+    # Ports in the top cell
+    for label in inner.labels:
+        cell.labels.append(label)
+    cell.ports = [port for port in inner.ports if port != ring.net] + [ring.net]
+    return cell
 
 
 def ring_design(entry, source):
@@ -62,34 +91,35 @@ def ring_design(entry, source):
     if inner.kind != want:
         raise GeometryError(f"{name}: a {kind} ring guards {want}-type devices, not {inner.kind}")
     array = ArrayLayout(inner)
-    for rule_name in ("pSD.j", "M1.e", "Act.b"):
-        if RING_CLEARANCE < rule(rule_name):
-            raise RuleError(rule_name, f"{name}: ring clearance {RING_CLEARANCE} nm is too small")
-
-    # Ring around the devices
-    x0, y0, x1, y1 = array.cell.bbox(DEVICE_LAYERS)
-    box = (x0 - RING_CLEARANCE, y0 - RING_CLEARANCE, x1 + RING_CLEARANCE, y1 + RING_CLEARANCE)
-    ring = Ring(kind, box, width=nm(entry.get("width_um", 0.3), f"{name} width_um"),
-                pitch=nm(entry.get("pitch_um", 0.34), f"{name} pitch_um"))
-    cell = Cell(name)
-    cell.place(array.cell)
-    ring.draw(cell)
-
-    # Tie the dummy columns down to the ring
-    for cx0, cx1, low in array.rail_columns:
-        cell.add("m1", cx0, box[1] - 5, cx1, low + 5)
-
-    # Ports in the top cell
-    for label in array.cell.labels:
-        cell.labels.append(label)
-    cell.ports = ["G", "D", "S", ring.net]
-    netlist = render("fingers.spice.j2", name=name, ports=cell.ports,
+    cell = guard(name, array.cell, array.rail_columns, kind, entry)
+    netlist = render("devices.spice.j2", name=name, ports=cell.ports,
                      devices=schematic_devices(inner), source=source,
                      description=f"{inner.model} finger array inside a {kind} ring")
     return Design(name, "ring", cell, netlist, guarded=True, dummies=inner.dummies > 0)
 
 
-GENERATORS = {"fingers": fingers_design, "ring": ring_design}
+def pair_design(entry, source):
+    name = entry["name"]
+    try:
+        params = Pair(
+            name=f"{name}_pair", kind=entry["kind"], w=nm(entry["w_um"], f"{name} w_um"),
+            l=nm(entry["l_um"], f"{name} l_um"), fingers=entry["fingers"],
+            pattern=entry.get("pattern", "centroid"), rows=entry.get("rows", 1),
+            dummies=entry.get("dummies", 1), source=entry.get("source", "common"),
+            order=entry.get("order", ""))
+    except KeyError as err:
+        raise GeometryError(f"{name}: pair entry has no {err.args[0]}")
+    layout = PairLayout(params)
+    kind = "substrate" if params.kind == "n" else "nwell"
+    cell = guard(name, layout.cell, layout.rail_columns, kind, entry)
+    netlist = render("devices.spice.j2", name=name, ports=cell.ports,
+                     devices=pair_devices(params), source=source,
+                     description=f"{params.model} {params.pattern} pair inside a {kind} ring")
+    return Design(name, "pair", cell, netlist, guarded=True, dummies=True,
+                  centroid=params.pattern == "centroid")
+
+
+GENERATORS = {"fingers": fingers_design, "ring": ring_design, "pair": pair_design}
 
 
 def load(path):

@@ -1,16 +1,25 @@
 """Geometry test of drawn primitives"""
 
 import argparse
+import math
 import sys
 from dataclasses import dataclass, field
+from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as kdb
+
+from .rules import GRID
 
 # GDS layers of the kit
 ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0)
 PSD, NWELL = (14, 0), (31, 0)
 METAL1_TEXT, METAL2_TEXT = (8, 25), (10, 25)
+
+# Centroids of a common-centroid group may differ by up to one grid. They are
+# kept as exact fractions of a nanometre, so a distance of exactly one grid
+# passes and anything beyond it fails without rounding.
+CENTROID_TOLERANCE = GRID
 
 
 class GdsError(RuntimeError):
@@ -37,6 +46,8 @@ class Report:
     gates: list = field(default_factory=list)
     rows: dict = field(default_factory=dict)        # row index -> gates in order
     rings: dict = field(default_factory=dict)       # "n"/"p" -> count of closed tap rings
+    centroids: dict = field(default_factory=dict)   # device key -> (x, y) in nm
+    dummy_centroid: tuple = None
     failures: list = field(default_factory=list)
 
     def fail(self, message):
@@ -151,7 +162,73 @@ def closed_rings(region):
     return holes
 
 
-def check(path, guarded=False, dummies=False):
+def device_name(key):
+    kind, gate, (first, second) = key
+    return f"{kind}MOS {gate} ({first}, {second})"
+
+
+def gate_centroid(gates):
+    """Area-weighted mean of the gate centres, as exact fractions of a nanometre."""
+    areas = [g.box.width() * g.box.height() for g in gates]
+    total = 2 * sum(areas)
+    x = sum(a * (g.box.left + g.box.right) for a, g in zip(areas, gates))
+    y = sum(a * (g.box.bottom + g.box.top) for a, g in zip(areas, gates))
+    return Fraction(x, total), Fraction(y, total)
+
+
+def squared_distance(a, b):
+    return (a[0] - b[0]) ** 2 + (a[1] - b[1]) ** 2
+
+
+def nm_text(value):
+    return f"{float(value):.1f}"
+
+
+def check_dummy_rows(report):
+    for g in report.gates:
+        if g.dummy and g.row < 0:
+            x, y = g.centre
+            report.fail(f"dummy gate at ({x * 1e-3:.3f}, {y * 1e-3:.3f}) um on net {g.gate} "
+                        "belongs to no row")
+
+
+def check_centroid(report):
+    devices = {key: gates for key, gates in report.devices.items() if not gates[0].dummy}
+    if len(devices) < 2:
+        report.fail(f"called common centroid but yields {len(devices)} device(s)")
+        return
+    report.centroids = {key: gate_centroid(gates) for key, gates in devices.items()}
+    limit = CENTROID_TOLERANCE ** 2
+
+    # Find the two devices whose centroids lie furthest apart
+    keys = list(report.centroids)
+    pairs = [(a, b) for i, a in enumerate(keys) for b in keys[i + 1:]]
+    spread = {pair: squared_distance(*(report.centroids[k] for k in pair)) for pair in pairs}
+    worst = max(pairs, key=spread.get)
+    beyond = sum(1 for d in spread.values() if d > limit)
+    if spread[worst] > limit:
+        first, second = worst
+        report.fail(f"centroids of {device_name(first)} and {device_name(second)} lie "
+                    f"{nm_text(math.sqrt(spread[worst]))} nm apart, more than "
+                    f"{CENTROID_TOLERANCE} nm ({beyond} of {len(pairs)} device pairs beyond it)")
+
+    # Compare the dummies with the mean of the device centroids. A group
+    # without dummies is left to the end-dummy check.
+    dummies = [g for g in report.gates if g.dummy]
+    if not dummies:
+        return
+    group = (sum(c[0] for c in report.centroids.values()) / len(keys),
+             sum(c[1] for c in report.centroids.values()) / len(keys))
+    report.dummy_centroid = gate_centroid(dummies)
+    off = squared_distance(report.dummy_centroid, group)
+    if off > limit:
+        report.fail("centroid of the dummy gates lies "
+                    f"{nm_text(math.sqrt(off))} nm from the group's centroid at "
+                    f"({nm_text(group[0])}, {nm_text(group[1])}) nm, more than "
+                    f"{CENTROID_TOLERANCE} nm")
+
+
+def check(path, guarded=False, dummies=False, centroid=False):
     layout, top = read(path)
     report = Report(top.name)
     gates, activ, taps, tap_nets = extract(layout, top)
@@ -191,6 +268,13 @@ def check(path, guarded=False, dummies=False):
                 report.fail(f"row {i}: the {end} gate, at ({x * 1e-3:.3f}, {y * 1e-3:.3f}) um "
                             f"on net {g.gate}, is not a dummy")
 
+    # Dummies outside every row
+    check_dummy_rows(report)
+
+    # Common-centroid group
+    if centroid:
+        check_centroid(report)
+
     # Guard rings
     for kind, region in taps.items():
         report.rings[kind] = len(closed_rings(region))
@@ -220,14 +304,19 @@ def summary(report):
     lines.append(f"{state} {report.cell}: {len(report.gates)} gates, {len(devices)} devices, "
                  f"{n_dummy} dummies, {len(report.rows)} rows, "
                  f"rings n={report.rings.get('n', 0)} p={report.rings.get('p', 0)}")
+    for key, (x, y) in report.centroids.items():
+        lines.append(f"  centroid of {device_name(key)}: ({nm_text(x)}, {nm_text(y)}) nm")
+    if report.dummy_centroid is not None:
+        x, y = report.dummy_centroid
+        lines.append(f"  centroid of the dummies: ({nm_text(x)}, {nm_text(y)}) nm")
     lines += [f"  {message}" for message in report.failures]
     return "\n".join(lines)
 
 
-def check_and_print(path, guarded, dummies):
+def check_and_print(path, guarded, dummies, centroid=False):
     """Check one GDS, print the outcome and return 1 if it failed."""
     try:
-        report = check(path, guarded=guarded, dummies=dummies)
+        report = check(path, guarded=guarded, dummies=dummies, centroid=centroid)
     except GdsError as err:
         print(f"FAIL {err}", flush=True)
         return 1
@@ -243,6 +332,8 @@ def main(argv=None):
                         help="every MOS must lie inside a closed ring of its tap type")
     parser.add_argument("--dummies", action="store_true",
                         help="every row must end in a dummy at both ends")
+    parser.add_argument("--centroid", action="store_true",
+                        help="the devices must form one common-centroid group")
     parser.add_argument("--designs", help="check every cell of this design file")
     parser.add_argument("--gds-dir", default="build/gds")
     args = parser.parse_args(argv)
@@ -250,7 +341,7 @@ def main(argv=None):
         parser.error("give GDS files or --designs")
 
     # Cells of a design file carry their own expectations
-    jobs = [(path, args.guarded, args.dummies) for path in args.gds]
+    jobs = [(path, args.guarded, args.dummies, args.centroid) for path in args.gds]
     failed = 0
     if args.designs:
         from . import cells
@@ -260,7 +351,8 @@ def main(argv=None):
             print(f"FAIL {args.designs}: {err}")
             designs = []
             failed += 1
-        jobs += [(Path(args.gds_dir) / f"{d.name}.gds", d.guarded, d.dummies) for d in designs]
+        jobs += [(Path(args.gds_dir) / f"{d.name}.gds", d.guarded, d.dummies, d.centroid)
+                 for d in designs]
 
     for job in jobs:
         failed += check_and_print(*job)

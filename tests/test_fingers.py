@@ -73,7 +73,7 @@ def test_schematic_dummies_follow_the_end_diffusion():
 
 def test_netlist_text():
     params = array(fingers=4, w=2000, l=500)
-    text = render("fingers.spice.j2", name="igm_t", ports=["G", "D", "S", "VSS"],
+    text = render("devices.spice.j2", name="igm_t", ports=["G", "D", "S", "VSS"],
                   devices=schematic_devices(params), source="test", description="test")
     assert ".subckt igm_t G D S VSS" in text
     assert "XM1 D G S VSS sg13_lv_nmos w=2.0u l=0.5u ng=1 m=4" in text

@@ -122,6 +122,7 @@ def test_missing_design_file_fails(tmp_path, capsys):
 
 
 def test_missing_cell_gds_fails(tmp_path, capsys):
+    listed = len(cells.load("designs/primitives.toml"))
     assert geomtest.main(["--designs", "designs/primitives.toml",
                           "--gds-dir", str(tmp_path)]) == 1
-    assert capsys.readouterr().out.count("no such GDS file") == 4
+    assert capsys.readouterr().out.count("no such GDS file") == listed

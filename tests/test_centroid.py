@@ -1,0 +1,278 @@
+"""Common-centroid checks of the geometry test"""
+
+import itertools
+
+import klayout.db as kdb
+import pytest
+
+from iguardmatch import cells, geomtest
+from iguardmatch.fingers import ArrayLayout, FingerArray
+from iguardmatch.geometry import Cell
+from iguardmatch.geomtest import Gate, Report
+
+# Test rows: NMOS fingers on a 1 um pitch, roomy enough to move a finger 0.5 um
+WIDTH, LENGTH, PITCH, END = 500, 130, 1000, 500
+
+# Diff pair A B B A, sharing the source between the halves
+PAIR_GATES = ["INP", "INN", "INN", "INP"]
+PAIR_DIFFUSIONS = ["D1", "S", "D2", "S", "D1"]
+PAIR = ("nMOS INP (D1, S)", "nMOS INN (D2, S)")
+
+# Mirror A B B A with a diode-connected reference
+MIRROR_GATES = ["G", "G", "G", "G"]
+MIRROR_DIFFUSIONS = ["G", "S", "OUT", "S", "G"]
+MIRROR = ("nMOS G (G, S)", "nMOS G (OUT, S)")
+
+
+def with_dummies(gates, diffusions):
+    return ["VSS"] + gates + ["VSS"], ["VSS"] + diffusions + ["VSS"]
+
+
+def draw_row(cell, gate_nets, diffusion_nets, y=0, shifts=None):
+    """Draw one row of fingers; shifts moves single fingers along the row, in nm."""
+    assert len(diffusion_nets) == len(gate_nets) + 1
+    shifts = shifts or {}
+    xs = [k * PITCH + shifts.get(k, 0) for k in range(len(gate_nets))]
+    left, right = xs[0] - END, xs[-1] + LENGTH + END
+    cell.add("ndiff", left, y, right, y + WIDTH)
+
+    # Contact each diffusion region and label its strip off the cut
+    edges = [left] + [e for x in xs for e in (x, x + LENGTH)] + [right]
+    for k, net in enumerate(diffusion_nets):
+        middle = (edges[2 * k] + edges[2 * k + 1]) // 2 // 5 * 5
+        cell.add("ndc", middle - 80, y + 170, middle + 80, y + 330)
+        cell.add("m1", middle - 130, y + 120, middle + 130, y + 380)
+        cell.label(net, "m1", middle, y + 355)
+
+    # Give each finger its own poly pad, contact and label below the row
+    for x, net in zip(xs, gate_nets):
+        cell.add("poly", x, y - 300, x + LENGTH, y + WIDTH + 180)
+        cell.add("poly", x - 85, y - 600, x + 215, y - 300)
+        cell.add("pc", x - 15, y - 530, x + 145, y - 370)
+        cell.add("m1", x - 65, y - 580, x + 195, y - 320)
+        cell.label(net, "m1", x + 65, y - 345)
+    cell.ports = sorted(set(cell.ports) | set(gate_nets) | set(diffusion_nets))
+    return cell
+
+
+def one_row(name, gate_nets, diffusion_nets, shifts=None):
+    return draw_row(Cell(name), gate_nets, diffusion_nets, shifts=shifts)
+
+
+def check(draw, cell, **options):
+    report = geomtest.check(draw(cell), centroid=True, **options)
+    print(geomtest.summary(report))
+    return report
+
+
+def device_failures(report):
+    return [f for f in report.failures if f.startswith("centroids of")]
+
+
+def dummy_failures(report):
+    return [f for f in report.failures if "dummy gates lies" in f]
+
+
+# Drawn cells
+
+@pytest.mark.parametrize("shift, passes", [(0, True), (10, True), (15, False), (20, False)])
+def test_pair_centroids_one_grid_apart(draw, shift, passes):
+    print(f"drawing a pair with one INP finger moved {shift} nm")
+    cell = one_row(f"igm_cc_pair_{shift}", PAIR_GATES, PAIR_DIFFUSIONS, shifts={0: shift})
+    report = check(draw, cell)
+    assert len(report.centroids) == 2
+    if passes:
+        assert not report.failures
+        return
+    assert len(report.failures) == 1
+    message = device_failures(report)[0]
+    assert all(name in message for name in PAIR)
+    assert f"{shift / 2:.1f} nm apart" in message
+
+
+def test_mirror_keeps_its_halves_apart(draw):
+    print("drawing a 1:1 mirror in common centroid")
+    gates, diffusions = with_dummies(MIRROR_GATES, MIRROR_DIFFUSIONS)
+    report = check(draw, one_row("igm_cc_mirror", gates, diffusions), dummies=True)
+    assert not report.failures
+    assert sorted(geomtest.device_name(key) for key in report.centroids) == sorted(MIRROR)
+
+
+def test_mirror_with_shifted_output_finger_fails(draw):
+    print("drawing the mirror with one output finger moved 0.5 um")
+    gates, diffusions = with_dummies(MIRROR_GATES, MIRROR_DIFFUSIONS)
+    cell = one_row("igm_cc_mirror_shifted", gates, diffusions, shifts={2: 500})
+    report = check(draw, cell, dummies=True)
+    message = device_failures(report)[0]
+    assert all(name in message for name in MIRROR)
+    assert "250.0 nm apart" in message
+
+
+@pytest.mark.parametrize("move, passes", [(10, True), (15, False), (20, False)])
+def test_end_dummy_moved_outwards(draw, move, passes):
+    print(f"drawing a pair with its last dummy moved out {move} nm")
+    gates, diffusions = with_dummies(PAIR_GATES, PAIR_DIFFUSIONS)
+    cell = one_row(f"igm_cc_dummy_{move}", gates, diffusions, shifts={len(gates) - 1: move})
+    report = check(draw, cell, dummies=True)
+    if passes:
+        assert not report.failures
+        return
+    assert len(report.failures) == 1
+    assert f"lies {move / 2:.1f} nm from the group's centroid" in dummy_failures(report)[0]
+
+
+def test_end_dummy_removed(draw):
+    print("drawing a pair with its last dummy left out")
+    gates, diffusions = with_dummies(PAIR_GATES, PAIR_DIFFUSIONS)
+    report = check(draw, one_row("igm_cc_dummy_gone", gates[:-1], diffusions[:-1]))
+    assert "the last gate" in report.failures[0]
+    assert "lies 2500.0 nm from the group's centroid" in dummy_failures(report)[0]
+
+
+def test_dummy_between_devices_passes(draw):
+    print("drawing D A B D B A D with a dummy in the middle")
+    gates = ["VSS", "INP", "INN", "VSS", "INN", "INP", "VSS"]
+    diffusions = ["VSS", "D1", "S", "D2", "D2", "S", "D1", "VSS"]
+    report = check(draw, one_row("igm_cc_middle", gates, diffusions), dummies=True)
+    assert not report.failures
+    assert sorted(geomtest.device_name(key) for key in report.centroids) == sorted(PAIR)
+    assert sum(g.dummy for g in report.gates) == 3
+
+
+@pytest.mark.parametrize("shift, passes", [(0, True), (20, False)])
+def test_two_row_quad(draw, shift, passes):
+    print(f"drawing a two-row quad with one INN finger of the top row moved {shift} nm")
+    cell = Cell(f"igm_cc_quad_{shift}")
+    draw_row(cell, ["VSS", "INP", "INN", "VSS"], ["VSS", "D1", "S", "D2", "VSS"])
+    draw_row(cell, ["VSS", "INN", "INP", "VSS"], ["VSS", "D2", "S", "D1", "VSS"], y=2000,
+             shifts={1: shift})
+    report = check(draw, cell, dummies=True)
+    assert len(report.rows) == 2
+    assert "centroid of nMOS INP (D1, S)" in geomtest.summary(report)
+    if passes:
+        assert not report.failures
+        return
+    assert f"{shift / 2:.1f} nm apart" in device_failures(report)[0]
+
+
+def test_one_device_fails(draw, capsys):
+    print("drawing a plain finger array and calling it common centroid")
+    array = ArrayLayout(FingerArray("igm_cc_one", "n", 1000, 130, 2, 1, tap=True)).cell
+    gds = draw(array)
+    assert geomtest.main([str(gds)]) == 0
+    assert geomtest.main([str(gds), "--centroid"]) == 1
+    out = capsys.readouterr().out
+    assert "called common centroid but yields 1 device(s)" in out
+    assert out.rstrip().endswith("geometry test: FAIL")
+
+
+def test_design_attribute_sets_the_check(draw, monkeypatch, capsys):
+    print("checking drawn cells through a design list")
+    good = one_row("igm_cc_good", PAIR_GATES, PAIR_DIFFUSIONS)
+    bad = one_row("igm_cc_bad", PAIR_GATES, PAIR_DIFFUSIONS, shifts={0: 20})
+    folder = draw(good).parent
+    draw(bad)
+
+    def designs(centroid):
+        return [cells.Design(c.name, "test", c, "", guarded=False, dummies=False,
+                             centroid=centroid) for c in (good, bad)]
+
+    monkeypatch.setattr(cells, "load", lambda path: designs(False))
+    assert geomtest.main(["--designs", "any.toml", "--gds-dir", str(folder)]) == 0
+    monkeypatch.setattr(cells, "load", lambda path: designs(True))
+    assert geomtest.main(["--designs", "any.toml", "--gds-dir", str(folder)]) == 1
+    out = capsys.readouterr().out
+    assert "PASS igm_cc_good" in out and "FAIL igm_cc_bad" in out
+    assert "10.0 nm apart" in out
+
+
+def test_missing_gds_fails_with_centroid(tmp_path, capsys):
+    assert geomtest.main([str(tmp_path / "none.gds"), "--centroid"]) == 1
+    assert "no such GDS file" in capsys.readouterr().out
+
+
+# Gates without a drawing
+
+def gate(net, x0, y0, x1=None, y1=None, drain="D", row=0):
+    """An NMOS gate from its box in nm; the rail net makes it a dummy."""
+    box = kdb.Box(x0, y0, x0 + LENGTH if x1 is None else x1, y0 + WIDTH if y1 is None else y1)
+    return Gate("n", box, net, (drain, "S"), row=row, dummy=net == "VSS")
+
+
+def report_of(*gates):
+    report = Report("synthetic")
+    report.gates = list(gates)
+    return report
+
+
+@pytest.mark.parametrize("moved, passes", [
+    (gate("B", 5, 0), True),                    # one grid along x
+    (gate("B", 0, -5), True),                   # one grid along y
+    (gate("B", 3, 4), True),                    # 3, 4, 5 nm
+    (gate("B", 4, 4), False),                   # 5.7 nm
+    (gate("B", 0, 6), False),
+    (gate("B", 2, 0, 137), True),               # centre 69.5 against 65, 4.5 nm
+    (gate("B", 3, 0, 138), False),              # 5.5 nm, two half-nm centres
+])
+def test_one_grid_is_decided_exactly(moved, passes):
+    report = report_of(gate("A", 0, 0), moved)
+    geomtest.check_centroid(report)
+    print(report.failures)
+    assert not report.failures if passes else len(report.failures) == 1
+
+
+def test_centroid_weights_gates_by_area():
+    # A's fingers have centres 65 and 425 nm and areas 1:2, so 305 nm, not 245 nm
+    report = report_of(gate("A", 0, 0), gate("A", 295, 0, x1=555), gate("B", 240, 0))
+    geomtest.check_centroid(report)
+    print(report.failures)
+    assert report.centroids[("n", "A", ("D", "S"))] == (305, 250)
+    assert not report.failures
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
+def test_largest_distance_in_any_order(order):
+    # Centroids at 0, 10 and 30 nm: the worst pair is A and C
+    devices = [gate("A", 0, 0), gate("B", 10, 0), gate("C", 30, 0)]
+    report = report_of(*(devices[k] for k in order))
+    geomtest.check_centroid(report)
+    print(order, report.failures)
+    assert len(report.failures) == 1
+    message = report.failures[0]
+    assert "nMOS A (D, S)" in message and "nMOS C (D, S)" in message
+    assert "30.0 nm apart" in message and "(3 of 3 device pairs" in message
+
+
+@pytest.mark.parametrize("dummies, passes", [
+    ([gate("VSS", -500, 0), gate("VSS", 510, 0)], True),     # 5 nm off
+    ([gate("VSS", -500, 0), gate("VSS", 520, 0)], False),    # 10 nm off
+    ([gate("VSS", -520, 0), gate("VSS", 500, 0)], False),
+    ([gate("VSS", 0, -10)], False),
+    ([], True),
+])
+def test_dummy_centroid_against_the_group(dummies, passes):
+    report = report_of(gate("A", 0, 0), gate("B", 0, 0, drain="D2"), *dummies)
+    geomtest.check_centroid(report)
+    print(report.failures)
+    if passes:
+        assert not report.failures
+    else:
+        assert "dummy gates lies 10.0 nm from the group's centroid" in report.failures[0]
+
+
+@pytest.mark.parametrize("gates, count", [
+    ([gate("A", 0, 0), gate("A", 500, 0)], 1),
+    ([gate("VSS", 0, 0)], 0),
+])
+def test_fewer_than_two_devices_fails(gates, count):
+    report = report_of(*gates)
+    geomtest.check_centroid(report)
+    assert report.failures == [f"called common centroid but yields {count} device(s)"]
+
+
+def test_dummy_in_no_row_fails():
+    # Every gate lies on Activ, so a drawn cell always gives it a row
+    report = report_of(gate("VSS", 0, 0), gate("VSS", 500, 0, row=-1), gate("A", 1000, 0))
+    geomtest.check_dummy_rows(report)
+    assert len(report.failures) == 1
+    assert "(0.565, 0.250) um on net VSS belongs to no row" in report.failures[0]
