@@ -4,7 +4,7 @@ PYTHON ?= python3
 DESIGNS := designs/primitives.toml
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all layout netlists benches geomtest unit signoff test pending clean
+.PHONY: all layout netlists benches geomtest unit signoff test pending sidebyside clean
 
 all: layout benches
 
@@ -44,6 +44,10 @@ test:
 	  $(MAKE) --no-print-directory PYTHON="$(PYTHON)" $$stage; \
 	  echo "== stage $$stage: $$(( $$(date +%s) - start )) s"; \
 	done
+
+# Draw one device with the finger array and with the kit's generator; not part of test
+sidebyside:
+	$(PYTHON) scripts/side_by_side.py
 
 clean:
 	rm -rf build

@@ -33,10 +33,15 @@ and that part stands in ``signoff/pending``.
      - high
      - Both configurations extract with ``parasitics = "rc"``. The pair bench
        is dynamic.
-     - ``signoff/primitives.toml`` sets ``parasitics = "rc"`` for all eight
-       cells, and the four cells built so far pass pex with it. The dynamic
-       pair bench and the faults on drain metal and on the mirror's source
-       strap come with the pairs and mirrors.
+     - ``signoff/primitives.toml`` sets ``parasitics = "rc"`` for every cell,
+       and every built cell passes pex with it. The pair bench precharges both
+       drains and lets the pair discharge them into their own extracted
+       capacitance. Its stand-in tests hold it to a hand calculation within
+       5%, with the extra drain capacitance on one side and then on the
+       other. Fault ``drain_metal`` (2 um of extra Metal1 on one drain of
+       igm_pair_centroid) must fail ``pair_offset_centroid``, and gave 1083
+       to 1729 uV against the 100 uV limit. The mirror bench and the fault on
+       the mirror's source strap come with the mirrors.
    * - 3
      - The long noise bench at seven corners would take about 100 minutes of
        CI and pass signoff's run limit.
@@ -63,9 +68,12 @@ and that part stands in ``signoff/pending``.
        a shifted output finger passes.
      - medium
      - A device is the set of gates that share a gate net and a drain net.
-     - The geometry test already groups gates by gate net and the pair of
-       diffusion nets. The centroid checks and the shifted-mirror case come
-       with the pairs and mirrors.
+     - The geometry test groups gates by gate net and the pair of diffusion
+       nets, so two devices that share a gate stay apart. Its own tests
+       include a 1:1 mirror with one output finger shifted 0.5 um, which
+       fails, and centroids one grid apart, which pass, against two grids,
+       which fail. Fault ``dummy_off_centroid`` must fail the geometry test
+       on igm_pair_centroid. The mirror cells come with the mirrors.
    * - 6
      - The 40-sample mean row misses by chance with 6% probability at a sigma
        of 3.4 mV, and the fixed seeds keep such a miss.
@@ -101,7 +109,13 @@ and that part stands in ``signoff/pending``.
      - medium
      - Patterns give every device of a group the same drain and source
        neighbours.
-     - Not built. The pair generator and the dynamic pair bench will cover it.
+     - The pair generator puts every unit between two dummies, so every drain
+       lies between gates of its own device, and refuses a pattern whose
+       devices see different drain or source neighbours (tests in
+       tests/test_pair.py, including D A B B A D with shared diffusion in
+       both orders). The rows ``pair_offset_centroid`` and
+       ``pair_offset_interdigitated`` are met at all seven corners after RC
+       extraction (1 to 7 uV, user guide, Primitives, section Matching).
 
 Second review
 -------------
@@ -125,15 +139,16 @@ is built yet, so no simulation could show them here, and each stands in
      - The delay bench and the offset confirmation precede each measured
        decision with a clock cycle at the opposite full-scale input, switch
        the input at a stated setup time before CLK rises, and require the
-       correct output (project row ``decision_after_full_scale``).
+       correct output (row ``decision_after_full_scale`` of the
+       specification).
    * - 2
      - The flash slice puts thresholds from about 0.15 to 1.05 V. An NMOS
        input pair is off at the low end and in triode at the high end, while
        every row runs at 0.6 V.
-     - The threshold range is stated before sizing, and the offset and delay
-       benches also run at its two ends (project row ``threshold_range``).
-       A complementary input pair, or a sampler that subtracts the threshold
-       around 0.6 V, is chosen if the range needs it.
+     - The threshold range is stated before sizing (0.3 to 0.9 V), and the
+       offset and delay benches also run at its two ends (rows
+       ``delay_threshold_range`` and ``offset_systematic_threshold_range`` of
+       the specification).
    * - 3
      - The noise bench injects the double-tail stage's noise at the input,
        where the preamplifier's pole filters it, so the fitted sigma reads

@@ -7,7 +7,7 @@ from pathlib import Path
 from .fingers import ArrayLayout, FingerArray, schematic_devices
 from .geometry import Cell, GeometryError
 from .netlist import render
-from .pair import Pair, PairLayout
+from .pair import SHIELD_HEIGHT, Pair, PairLayout
 from .pair import schematic_devices as pair_devices
 from .ring import Ring
 from .rules import RuleError, rule
@@ -15,7 +15,7 @@ from .rules import RuleError, rule
 # Space from the enclosed devices to the inner edge of a ring; it keeps the
 # tap's pSD more than pSD.j from every NFET gate and Metal1 clear of M1.e
 RING_CLEARANCE = 500
-DEVICE_LAYERS = ("ndiff", "pdiff", "poly", "m1", "m2")
+DEVICE_LAYERS = ("ndiff", "pdiff", "poly", "m1", "m2", "m3")
 
 
 def nm(value, what):
@@ -106,7 +106,8 @@ def pair_design(entry, source):
             l=nm(entry["l_um"], f"{name} l_um"), fingers=entry["fingers"],
             pattern=entry.get("pattern", "centroid"), rows=entry.get("rows", 1),
             dummies=entry.get("dummies", 1), source=entry.get("source", "common"),
-            order=entry.get("order", ""))
+            order=entry.get("order", ""),
+            shield=nm(entry.get("shield_um", SHIELD_HEIGHT / 1000), f"{name} shield_um"))
     except KeyError as err:
         raise GeometryError(f"{name}: pair entry has no {err.args[0]}")
     layout = PairLayout(params)

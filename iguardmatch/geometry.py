@@ -11,11 +11,11 @@ LAYERS = (
     "ndiff", "pdiff", "psd", "nsd",
     "poly",
     "ndc", "pdc", "psc", "nsc", "pc",
-    "m1", "via1", "m2",
+    "m1", "via1", "m2", "via2", "m3",
 )
 
 # Metal layers that may carry a port label
-LABEL_LAYERS = ("m1", "m2")
+LABEL_LAYERS = ("m1", "m2", "m3")
 
 
 class GeometryError(ValueError):

@@ -13,8 +13,9 @@ from .rules import GRID
 
 # GDS layers of the kit
 ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0)
+VIA2, METAL3 = (29, 0), (30, 0)
 PSD, NWELL = (14, 0), (31, 0)
-METAL1_TEXT, METAL2_TEXT = (8, 25), (10, 25)
+METAL1_TEXT, METAL2_TEXT, METAL3_TEXT = (8, 25), (10, 25), (30, 25)
 
 # Centroids of a common-centroid group may differ by up to one grid. They are
 # kept as exact fractions of a nanometre, so a distance of exactly one grid
@@ -93,9 +94,11 @@ def extract(layout, top):
 
     activ, poly, cont = layer(ACTIV, "activ"), layer(GATPOLY, "poly"), layer(CONT, "cont")
     m1, via1, m2 = layer(METAL1, "m1"), layer(VIA1, "via1"), layer(METAL2, "m2")
+    via2, m3 = layer(VIA2, "via2"), layer(METAL3, "m3")
     psd, nwell = layer(PSD, "psd"), layer(NWELL, "nwell")
     m1_text = l2n.make_text_layer(layout.layer(*METAL1_TEXT), "m1_text")
     m2_text = l2n.make_text_layer(layout.layer(*METAL2_TEXT), "m2_text")
+    m3_text = l2n.make_text_layer(layout.layer(*METAL3_TEXT), "m3_text")
 
     gates = activ & poly
     pdiff = (activ - poly) & psd
@@ -116,9 +119,10 @@ def extract(layout, top):
 
     # Wiring
     for a, b in ((sd_n, cont), (sd_p, cont), (ptap, cont), (ntap, cont), (poly, cont),
-                 (cont, m1), (m1, via1), (via1, m2), (m1, m1_text), (m2, m2_text)):
+                 (cont, m1), (m1, via1), (via1, m2), (m2, via2), (via2, m3),
+                 (m1, m1_text), (m2, m2_text), (m3, m3_text)):
         l2n.connect(a, b)
-    for region in (sd_n, sd_p, ptap, ntap, poly, m1, m2, cont, via1):
+    for region in (sd_n, sd_p, ptap, ntap, poly, m1, m2, m3, cont, via1, via2):
         l2n.connect(region)
     l2n.extract_netlist()
 

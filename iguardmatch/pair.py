@@ -7,7 +7,7 @@ from types import SimpleNamespace
 
 from .fingers import (BUS_GAP, BUS_HEIGHT, MODELS, RAILS, STRIP_WIDTH, FingerArray,
                       check_plan, poly_span, row_plan, snap)
-from .geometry import Cell
+from .geometry import Cell, check_grid
 from .rules import GRID, RuleError, rule
 
 PATTERNS = ("interdigitated", "centroid")
@@ -18,13 +18,28 @@ DEVICES = ("A", "B")
 BAR_HEIGHT = rule("Cnt.a") + 2 * rule("M1.c1")
 LEVEL_PITCH = BAR_HEIGHT + rule("M1.b")
 
-# Source buses on both sides of the drain buses, tall enough to end the drain
-# buses' fringe field inside the cell. With the 300 nm buses of the finger array,
-# the drain bus nearer the ring took 11 aF more than the one nearer the row.
+# Source buses on both sides of the drain buses are made tall, so that each
+# drain bus sees the same metal within Magic's 8 um fringe halo. With shields as
+# low as the drain buses, the drain bus nearer the ring takes more capacitance.
 SHIELD_HEIGHT = 2000
 
 # Space between the rows of a two-row pair
 ROW_GAP = 400
+
+# Magic's via areas, each a cut and the border that Magic keeps around it
+VIA1_AREA = rule("V1.a") + 2 * rule("M2.c")
+VIA2_AREA = rule("V2.a") + 2 * rule("M3.c")
+
+# Via stacks that join the rows: Metal1 past Via1 to its end cap, a Metal2 pad
+# large enough for its area rule, and Metal3 past Via2 to its end cap
+STACK_M1 = rule("V1.a") // 2 + rule("V1.c1")
+STACK_M2 = 380
+STACK_M3 = rule("V2.a") // 2 + rule("M3.c1")
+
+
+def level_contact(level):
+    """Lower edge of the poly contacts of a gate level, from the diffusion's lower edge."""
+    return -rule("Gat.c") - rule("Cnt.d") - rule("Cnt.a") - level * LEVEL_PITCH
 
 
 class PairError(ValueError):
@@ -34,7 +49,7 @@ class PairError(ValueError):
 @dataclass(frozen=True)
 class Gate:
     device: str         # "A", "B", or "" for a dummy
-    end: bool = False   # an end dummy rather than a separator inside the row
+    end: bool = False   # an end dummy rather than one between units
 
 
 @dataclass(frozen=True)
@@ -57,6 +72,7 @@ class Pair:
     dummies: int = 1    # dummy gates at each end of every row
     source: str = "common"
     order: str = ""     # units left to right, rows split by "/", e.g. "ABBA"
+    shield: int = SHIELD_HEIGHT     # height of the source buses
 
     def __post_init__(self):
         if self.pattern not in PATTERNS:
@@ -67,16 +83,21 @@ class Pair:
                             f"not {self.source!r}")
         if not isinstance(self.fingers, int) or isinstance(self.fingers, bool) or self.fingers < 1:
             raise PairError(f"{self.name}: fingers must be a whole number of at least 1")
-        if self.rows not in (1, 2):
+        if isinstance(self.rows, bool) or self.rows not in (1, 2):
             raise PairError(f"{self.name}: rows must be 1 or 2, not {self.rows!r}")
         if self.rows == 2 and self.pattern != "centroid":
             raise PairError(f"{self.name}: only a common-centroid pair is drawn in two rows")
-        if not isinstance(self.dummies, int) or self.dummies < 1:
+        if not isinstance(self.dummies, int) or isinstance(self.dummies, bool) or self.dummies < 1:
             raise PairError(f"{self.name}: a matched pair needs at least one dummy at each "
                             f"end of every row, not {self.dummies!r}")
         if self.pattern == "centroid" and self.fingers % 2:
             raise PairError(f"{self.name}: a common centroid needs an even number of fingers "
                             f"a device, not {self.fingers}")
+
+        check_grid(self.shield, f"{self.name} shield height")
+        if self.shield < BUS_HEIGHT:
+            raise PairError(f"{self.name}: the source shields must be at least as tall as "
+                            f"the drain buses ({BUS_HEIGHT} nm), not {self.shield} nm")
 
         # Width, length and kind against the rules of one finger
         FingerArray(self.name, self.kind, self.w, self.l, 1, self.dummies)
@@ -202,10 +223,30 @@ def check_pair_plan(p, gates):
         ("Gat.b", pitch + pad_x0 - p.l, "passing finger to a poly contact pad"),
         ("Gat.b", pitch + pad_x0 - pad_x1, "poly contact pads of neighbouring fingers"),
         ("M1.b", LEVEL_PITCH - BAR_HEIGHT, "gate bars of two levels"),
+        ("M2.e", BUS_GAP, "bus space beside a source shield"),
+        ("M2.d", STACK_M2 * STACK_M2, "Metal2 pad of a via stack"),
     ]
     for name, value, what in checks:
         if value < rule(name):
             raise RuleError(name, f"{p.name}: {what} is {value} nm, below {rule(name)} nm")
+
+
+@dataclass
+class RowPlace:
+    """Where a drawn row put the shapes that the rows are joined at."""
+
+    dy: int
+    width: int
+    gate_x: list
+    centres: list
+    regions: tuple
+    gates: tuple
+    pc_offset: int
+    bars: dict          # level -> (x0, low, x1, high)
+    slots: list         # (low, height, net) of the buses, bottom up
+    strip_high: int
+    bottom: int
+    top: int
 
 
 class PairLayout:
@@ -216,11 +257,13 @@ class PairLayout:
         self.cell = Cell(p.name)
         self.rail_columns = []      # (x0, x1, y_bottom) of Metal1 on the rail net
         rows = p.layout_rows()
+        first = self._draw_row(rows[0], 0, labels=True)
         if p.rows == 2:
-            raise PairError(f"{p.name}: two rows are not drawn yet")
-        self._draw_row(rows[0], 0)
+            second = self._draw_row(rows[1], first.top - first.bottom + ROW_GAP, labels=False)
+            self._join(first, second)
+        self.cell.ports = list(p.ports[:-1])
 
-    def _draw_row(self, row, dy):
+    def _draw_row(self, row, dy, labels):
         p, c = self.p, self.cell
         gates = len(row.gates)
         plan = SimpleNamespace(name=p.name, l=p.l, gates=gates)
@@ -244,24 +287,28 @@ class PairLayout:
         for x in centres:
             c.add(dcont, x - cnt_a // 2, dy + cnt_c, x + cnt_a // 2, dy + w - cnt_c)
 
-        # Gate fingers down to the contact level of their net
+        # Gate fingers down to the contact level of their net. Every active finger
+        # carries one poly pad over both gate levels, so A's and B's poly are alike
+        # and only the contact differs.
         levels = {"A": 0, "B": 1, "": 2}
-        bars = {level: [] for level in levels.values()}
+        contacts = {level: [] for level in levels.values()}
         for x, gate in zip(gate_x, row.gates):
             level = levels[gate.device]
-            pc_low = -rule("Gat.c") - rule("Cnt.d") - cnt_a - level * LEVEL_PITCH
-            pad_high = pc_low + cnt_a + rule("Cnt.d")
+            lowest, highest = (1, 0) if gate.device else (2, 2)
+            pad_low = level_contact(lowest) - rule("Cnt.d")
+            pad_high = level_contact(highest) + cnt_a + rule("Cnt.d")
             pad_x0, pad_x1 = poly_span(x, l, pc_offset)
+            c.add("poly", pad_x0, dy + pad_low, pad_x1, dy + pad_high)
             c.add("poly", x, dy + pad_high, x + l, dy + w + rule("Gat.c"))
-            c.add("poly", pad_x0, dy + pc_low - rule("Cnt.d"), pad_x1, dy + pad_high)
+            pc_low = level_contact(level)
             c.add("pc", x + pc_offset, dy + pc_low, x + pc_offset + cnt_a, dy + pc_low + cnt_a)
-            bars[level].append((x + pc_offset, pc_low))
+            contacts[level].append((x + pc_offset, pc_low))
 
         # Metal1 bars over the contacts of each level
         half = STRIP_WIDTH // 2
-        rail_low = None
-        for level, contacts in bars.items():
-            pc_low = contacts[0][1]
+        bars = {}
+        for level, places in contacts.items():
+            pc_low = places[0][1]
             low, high = pc_low - rule("M1.c1"), pc_low + cnt_a + rule("M1.c1")
             # Span every active finger, so each drain strip ends over the same bar
             active = [x for x, g in zip(gate_x, row.gates) if g.device]
@@ -269,21 +316,21 @@ class PairLayout:
             x1 = max(active) + pc_offset + cnt_a + rule("M1.c1")
             if level == 2:
                 x0, x1 = centres[0] - half, centres[-1] + half
-                rail_low = low
             least = -(-rule("M1.d") // (high - low))
             if x1 - x0 < least:
                 grow = snap((least - (x1 - x0) + 2 * GRID - 1) // 2 + GRID)
                 x0, x1 = x0 - grow, x1 + grow
             c.add("m1", x0, dy + low, x1, dy + high)
-            if level < 2:
-                net = "G" + DEVICES[level]
-                first = min(x for x, _ in contacts)
-                c.label(net, "m1", first - rule("M1.c1") // 2 // GRID * GRID,
+            bars[level] = (x0, dy + low, x1, dy + high)
+            if level < 2 and labels:
+                first = min(x for x, _ in places)
+                c.label("G" + DEVICES[level], "m1", first - rule("M1.c1") // 2 // GRID * GRID,
                         dy + snap((low + high) // 2))
+        rail_low = bars[2][1] - dy
 
         # Buses above the row
         slot_nets = (["S", "DA", "DB", "S"] if p.source == "common" else ["SA", "DA", "DB", "SB"])
-        heights = [SHIELD_HEIGHT, BUS_HEIGHT, BUS_HEIGHT, SHIELD_HEIGHT]
+        heights = [p.shield, BUS_HEIGHT, BUS_HEIGHT, p.shield]
         slot_low = [w + rule("Gat.c") + 20 + sum(heights[:s]) + s * BUS_GAP for s in range(4)]
         for low, height in zip(slot_low, heights):
             c.add("m2", 0, dy + low, width, dy + low + height)
@@ -292,12 +339,13 @@ class PairLayout:
         # strips alike run past the top bus, so both drain buses see strips on both edges.
         strip_low = cnt_c - rule("M1.c1")
         strip_high = w - cnt_c + rule("M1.c1")
-        via = rule("V1.a") + 2 * rule("M2.c")
+        via = VIA1_AREA
         for x, net in zip(centres, row.regions):
             x0, x1 = x - half, x + half
             if net == p.rail:
                 c.add("m1", x0, dy + rail_low, x1, dy + strip_high)
-                self.rail_columns.append((x0, x1, dy + rail_low))
+                if dy == 0:
+                    self.rail_columns.append((x0, x1, dy + rail_low))
                 continue
             c.add("m1", x0, dy + strip_low, x1, dy + slot_low[3] + heights[3])
             for low, height, slot_net in zip(slot_low, heights, slot_nets):
@@ -311,7 +359,7 @@ class PairLayout:
         labelled = set()
         middle = snap(width // 2)
         for low, height, net in zip(slot_low, heights, slot_nets):
-            if net in labelled:
+            if net in labelled or not labels:
                 continue
             labelled.add(net)
             y = low + snap(height // 2)
@@ -320,7 +368,77 @@ class PairLayout:
             elif any(abs(x - middle) < via for x, n in zip(centres, row.regions) if n == net):
                 middle += snap(pitch // 2)
             c.label(net, "m2", middle, dy + y)
-        c.ports = list(p.ports[:-1])
+
+        slots = [(dy + low, height, net) for low, height, net in zip(slot_low, heights, slot_nets)]
+        return RowPlace(dy, width, gate_x, centres, row.regions, row.gates, pc_offset, bars, slots,
+                        dy + strip_high, dy + rail_low, dy + slot_low[3] + heights[3])
+
+    def _join(self, first, second):
+        """Join the second row to the first: the rail in Metal1, the rest by Metal3
+        links placed as mirror images, so that both drains cross the same shapes."""
+        p, c = self.p, self.cell
+        half = STRIP_WIDTH // 2
+        width = first.width
+        link = rule("M3.a") // 2
+
+        # Carry the second row's rail columns down to the first row's
+        for x, net in zip(second.centres, second.regions):
+            if net == p.rail:
+                c.add("m1", x - half, first.strip_high - GRID, x + half, second.bottom + GRID)
+
+        # Sources over the outer rail columns, a common source at both ends
+        sources = ["S", "S"] if p.source == "common" else ["SA", "SB"]
+        for x, net in zip((first.centres[0], first.centres[-1]), sources):
+            slot = next(n for n, (_, _, s) in enumerate(first.slots) if s == net)
+            self._link(x, first.slots[slot], second.slots[slot])
+
+        # Drains over the outer gate of the second row's outermost unit of each device
+        drain_x = {}
+        for device in DEVICES:
+            active = [k for k, g in enumerate(second.gates) if g.device == device]
+            k = min(active, key=lambda j: min(j, len(second.gates) - 1 - j))
+            drain_x[device] = second.gate_x[k] + p.l // 2
+            slot = 1 + DEVICES.index(device)
+            self._link(drain_x[device], first.slots[slot], second.slots[slot])
+
+        # Gates outside the rows, A on the left and B as its mirror image: a Metal2
+        # arm from beside each bar's first contact passes over the rail column
+        outside = first.centres[0] - link - rule("M3.b") - link - STRIP_WIDTH // 2
+        for level in (0, 1):
+            ends = []
+            for place in (first, second):
+                x0, low, x1, high = place.bars[level]
+                centre = snap((low + high) // 2)
+                if level == 0:
+                    via, out = x0 + rule("M1.c1") - VIA1_AREA // 2, snap(outside)
+                    c.add("m1", via - STACK_M1, low, x0 + GRID, high)
+                else:
+                    via, out = x1 - rule("M1.c1") + VIA1_AREA // 2, snap(width - outside)
+                    c.add("m1", x1 - GRID, low, via + STACK_M1, high)
+                self._stack(via, centre, "via1")
+                self._stack(out, centre, "via2")
+                arm = STACK_M2 // 2
+                c.add("m2", min(via, out) - arm, centre - arm, max(via, out) + arm, centre + arm)
+                ends.append(centre)
+            at = out
+            c.add("m3", at - link, ends[0] - STACK_M3, at + link, ends[1] + STACK_M3)
+
+    def _stack(self, x, y, via):
+        """A via and the Metal2 pad around it, centred on (x, y)."""
+        c = self.cell
+        size, pad = (VIA1_AREA if via == "via1" else VIA2_AREA) // 2, STACK_M2 // 2
+        c.add(via, x - size, y - size, x + size, y + size)
+        c.add("m2", x - pad, y - pad, x + pad, y + pad)
+
+    def _link(self, x, lower, upper):
+        """A Metal3 link from the bus lower to the bus upper at x, with Via2 at each end."""
+        c = self.cell
+        x = snap(x)
+        v2, link = VIA2_AREA // 2, rule("M3.a") // 2
+        ends = [low + snap(height // 2) for low, height, _ in (lower, upper)]
+        for y in ends:
+            c.add("via2", x - v2, y - v2, x + v2, y + v2)
+        c.add("m3", x - link, ends[0] - STACK_M3, x + link, ends[1] + STACK_M3)
 
 
 def schematic_devices(p: Pair):

@@ -52,6 +52,20 @@ RULES = {
     "M2.c": 5,          # min Metal2 enclosure of Via1
     "M2.c1": 50,        # min Metal2 end cap enclosure of Via1
     "M2.d": 144_000,    # min Metal2 area
+    "M2.e": 240,        # min Metal2 space next to a line wider than 0.39 um
+
+    # Via2
+    "V2.a": 190,        # Via2 width
+    "V2.b": 220,        # min Via2 space
+    "V2.c": 5,          # min Metal2 enclosure of Via2
+    "V2.c1": 50,        # min Metal2 end cap enclosure of Via2
+
+    # Metal3
+    "M3.a": 200,        # min Metal3 width
+    "M3.b": 210,        # min Metal3 space
+    "M3.c": 5,          # min Metal3 enclosure of Via2
+    "M3.c1": 50,        # min Metal3 end cap enclosure of Via2
+    "M3.d": 144_000,    # min Metal3 area
 }
 
 # Cite a rule by name

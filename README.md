@@ -7,9 +7,11 @@ writes the schematic netlists through Jinja2 templates and writes Magic Tcl
 that paints each layout against the kit's Magic technology file. Magic, run in
 batch mode, writes the GDS.
 
-This release holds the MOS finger array and the substrate and n-well guard
-rings. The differential pairs, the current mirrors and the comparator are not
-built yet, and each of their rows stands in `signoff/pending`.
+This release holds the MOS finger array, the substrate and n-well guard rings
+and the differential pair (interdigitated, or common centroid in one or two
+rows). The current mirrors and the comparator are not built yet, and each of
+their rows stands in `signoff/pending`. The user guide's page Primitives
+describes every generator and its parameters.
 
 ## Set-up
 
@@ -23,7 +25,7 @@ the specification with the locked one. Only a run whose last line is
 the pending list, which is not a sign-off.
 
     pip install -e ".[test]"
-    make          # every layout and netlist from source, into build/
+    make          # every layout, netlist and testbench from source, into build/
     make test     # unit tests, geometry test, then signoff run on every configuration
 
 `make test` is the test command, and `.ci/run` calls it after it installs the
@@ -41,21 +43,28 @@ built.
 | igm_fingers_p | finger array | sg13_lv_pmos, 4 fingers of 2 um by 0.5 um, a dummy at each end, n-well tap row |
 | igm_ring_substrate | substrate ring | sg13_lv_nmos, 2 fingers of 2 um by 0.5 um with end dummies, inside a p+ tap ring |
 | igm_ring_nwell | n-well ring | sg13_lv_pmos, 3 fingers of 1 um by 0.13 um with end dummies, inside an n+ tap ring in NWell |
+| igm_pair_centroid | pair | sg13_lv_nmos, 4 fingers of 2 um by 1 um a device, units A B B A, inside a p+ ring |
+| igm_pair_interdigitated | pair | the same devices, units A B A B |
+| igm_pair_centroid_rows | pair | the same devices in two rows, A B over B A |
+| igm_pair_centroid_p | pair | sg13_lv_pmos, 2 fingers of 1 um by 0.13 um a device, two rows, separate sources, inside an n+ ring |
 
-The parameters of each cell are in `designs/primitives.toml`. Every port is
-labelled on metal in the top cell.
+The parameters of each cell are in `designs/primitives.toml`, and the user
+guide's page Primitives describes every key. Every port is labelled on metal in the
+top cell.
 
 | Port | Layer | Net |
 |---|---|---|
-| G | Metal1 | gate bar under the row |
-| D | Metal2 | drain bus above the row |
-| S | Metal2 | source bus above the drain bus |
+| G | Metal1 | gate bar under the row (finger array and ring cells) |
+| D, S | Metal2 | drain and source buses above the row |
+| GA, GB | Metal1 | gate bars of the pair's devices A and B |
+| DA, DB | Metal2 | drain buses of A and B |
+| S, or SA and SB | Metal2 | source buses of the pair |
 | VSS or VDD | Metal1 | tap row or ring, which is also the body |
 
 Dummy gates are tied to the body rail (VSS for NMOS, VDD for PMOS), as is the
-outer diffusion of each dummy. A dummy whose inner diffusion is shared with an
-active finger is a real device that is held off, so it appears in the
-schematic netlist.
+outer diffusion of each end dummy. A dummy that shares a diffusion with a
+signal net is a real device that is held off, so it appears in the schematic
+netlist.
 
 ## Layout
 
@@ -73,9 +82,27 @@ The geometry test reads the GDS alone with klayout.db. It finds each gate
 (GatPoly over Activ), traces the nets from the port labels, and groups gates
 that share a gate net and a pair of diffusion nets into devices. A gate on the
 body rail is a dummy. The test fails when a row that has dummies, or a cell
-that is declared with dummies, lacks a dummy at either end, when a guarded cell
-holds no closed tap ring, and when a MOS of a guarded cell lies outside a
-closed ring of its own tap type.
+that is declared with dummies, lacks a dummy at either end, when a dummy
+belongs to no row, when a guarded cell holds no closed tap ring, and when a
+MOS of a guarded cell lies outside a closed ring of its own tap type. For a
+common-centroid cell it also fails when the devices' centroids lie more than
+one grid (5 nm) apart, when the dummies' centroid lies more than one grid from
+theirs, or when the cell yields fewer than two devices.
+
+## Benches
+
+`make benches` renders the testbench decks from templates/ into
+build/benches/. The pair bench (pair.sp) finds, by bisection, the input at
+which both precharged drains of each pair cross 0.6 V together, and prints
+`offset_centroid_uv` and `offset_interdigitated_uv`. Its stand-in tests run it
+on behavioural pairs with a known drain imbalance under ngspice.
+
+    python -m iguardmatch.balance NETLIST CELL DA DB    # drain capacitance balance
+    python3 scripts/side_by_side.py                      # finger array beside the kit's generator
+
+The second command draws one device with the finger array and with the kit's
+Magic generator, times both and runs DRC on both. Its report is the user
+guide's page "Finger array beside the kit's generator".
 
 ## Sign-off
 
@@ -84,7 +111,7 @@ which is copied from the shared lock with
 
     rsync -rl --exclude pending ../shared/lock/ .
 
-and lists all eight primitive cells with resistance and capacitance
-extraction (`parasitics = "rc"`), the pair and mirror benches, and the faults.
+and lists the primitive cells with resistance and capacitance extraction
+(`parasitics = "rc"`), the pair and mirror benches, and the faults.
 Each fault is a patch in `tests/faults/` that signoff applies to a copy of the
 project before it rebuilds the layout.
