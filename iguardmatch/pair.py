@@ -235,13 +235,11 @@ def check_pair_plan(p, gates):
 class RowPlace:
     """Where a drawn row put the shapes that the rows are joined at."""
 
-    dy: int
     width: int
     gate_x: list
     centres: list
     regions: tuple
     gates: tuple
-    pc_offset: int
     bars: dict          # level -> (x0, low, x1, high)
     slots: list         # (low, height, net) of the buses, bottom up
     strip_high: int
@@ -370,7 +368,7 @@ class PairLayout:
             c.label(net, "m2", middle, dy + y)
 
         slots = [(dy + low, height, net) for low, height, net in zip(slot_low, heights, slot_nets)]
-        return RowPlace(dy, width, gate_x, centres, row.regions, row.gates, pc_offset, bars, slots,
+        return RowPlace(width, gate_x, centres, row.regions, row.gates, bars, slots,
                         dy + strip_high, dy + rail_low, dy + slot_low[3] + heights[3])
 
     def _join(self, first, second):
