@@ -71,8 +71,9 @@ end of the row, and the device with the end units would gain on its partner.
 | centroid | 1 | A B B A | even |
 | centroid | 2 | A B over B A | even |
 
-With a multiple of four fingers a device the units have two fingers, and
-otherwise one. A common centroid with an odd number of fingers is refused,
+A unit has two fingers where the count allows it (an even count for an
+interdigitated pair, a multiple of four for a common centroid), and one finger
+otherwise. A common centroid with an odd number of fingers is refused,
 and so is an explicit order that gives A and B a different number of fingers,
 different drain or source neighbours, or (for a common centroid) centroids
 that differ.
@@ -161,9 +162,31 @@ You can also draw a pair from Python:
 | igm_pair_centroid_p | pair | sg13_lv_pmos, 2 fingers of 1 um by 0.13 um a device, two rows of one-finger units, separate sources |
 
 The two pairs of the specification stand for the preamplifier's input pair.
-The other two pair cells hold the two-row layout, the PMOS pair with its
-n-well ring and separate sources to DRC and LVS. Their offsets are not
-specified, and no bench measures them.
+The other two pair cells put the two-row layout, and a PMOS pair with its
+n-well ring and separate sources, through DRC, LVS and extraction. Their
+offsets are not specified, and no bench measures them.
+
+### Faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the
+project before it rebuilds the layout. The patch says in its first lines that
+it is a deliberate test bug.
+
+| Fault | Patch does | Must fail |
+|---|---|---|
+| resize_fingers_n, resize_fingers_p | fingers of the array 3% wider in the layout only | lvs of that cell |
+| resize_ring_substrate, resize_ring_nwell | fingers of the enclosed array 3% wider in the layout only | lvs of that cell |
+| remove_substrate_ring | the substrate ring keeps only its Metal1 | geometry test ("holds no closed tap ring") |
+| resize_pair_centroid, resize_pair_interdigitated, resize_pair_centroid_rows, resize_pair_centroid_p | gates of device A 3% longer (to the next grid) in the layout only | lvs of that cell |
+| dummy_off_centroid | the right end dummy of igm_pair_centroid 50 nm further right | geometry test (dummy centroid) |
+| diffusion_spacing | the ring of igm_pair_centroid 205 nm from the pair's diffusion | drc of igm_pair_centroid |
+| drain_metal | one drain strip of A in igm_pair_centroid 2 um longer | row pair_offset_centroid |
+
+The fault diffusion_spacing is caught in its own run (the deck reports Act.b
+and pSD.d on igm_pair_centroid), but signoff does not yet credit it. The clean
+DRC run still holds errors for the mirror cells, which are not built yet, and
+signoff counts no failing item that the clean run lacks while that run has
+errors. The fault stands in signoff/pending until the mirrors are drawn.
 
 ## Matching
 
