@@ -67,8 +67,20 @@ def snap(value):
     return (value // GRID) * GRID
 
 
+class MosKind:
+    """Model and body rail of an "n" or "p" device."""
+
+    @property
+    def model(self):
+        return MODELS[self.kind]
+
+    @property
+    def rail(self):
+        return RAILS[self.kind]
+
+
 @dataclass(frozen=True)
-class FingerArray:
+class FingerArray(MosKind):
     """Parameters of one finger array; sizes in nanometres."""
 
     name: str
@@ -98,14 +110,6 @@ class FingerArray:
         if self.w < least:
             raise RuleError("Cnt.c", f"{self.name}: finger width {self.w} nm leaves no room for "
                             f"a contact with its Activ enclosure ({least} nm needed)")
-
-    @property
-    def model(self):
-        return MODELS[self.kind]
-
-    @property
-    def rail(self):
-        return RAILS[self.kind]
 
     @property
     def gates(self):

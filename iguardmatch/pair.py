@@ -5,8 +5,8 @@ from dataclasses import dataclass
 from fractions import Fraction
 from types import SimpleNamespace
 
-from .fingers import (BUS_GAP, BUS_HEIGHT, MODELS, RAILS, STRIP_WIDTH, FingerArray,
-                      check_plan, poly_span, row_plan, snap)
+from .fingers import (BUS_GAP, BUS_HEIGHT, STRIP_WIDTH, FingerArray, MosKind, check_plan,
+                      poly_span, row_plan, snap)
 from .geometry import Cell, check_grid
 from .rules import GRID, RuleError, rule
 
@@ -59,7 +59,7 @@ class Row:
 
 
 @dataclass(frozen=True)
-class Pair:
+class Pair(MosKind):
     """Parameters of a differential pair; sizes in nanometres."""
 
     name: str
@@ -103,14 +103,6 @@ class Pair:
         FingerArray(self.name, self.kind, self.w, self.l, 1, self.dummies)
 
         self.layout_rows()
-
-    @property
-    def model(self):
-        return MODELS[self.kind]
-
-    @property
-    def rail(self):
-        return RAILS[self.kind]
 
     @property
     def unit(self):

@@ -334,8 +334,9 @@ def config_text(out, kit):
     return "\n".join(lines) + "\n"
 
 
-def validate(config):
-    command = ["signoff", "validate", Path(config).as_posix()]
+def signoff(*words):
+    """Run signoff from the project root, echo what it prints, and return the run."""
+    command = ["signoff", *words]
     say("$ " + " ".join(command))
     try:
         run = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL,
@@ -344,22 +345,19 @@ def validate(config):
         raise SideBySideError("signoff is not on PATH")
     for line in run.stdout.splitlines():
         say("  " + line)
+    return run
+
+
+def validate(config):
+    run = signoff("validate", Path(config).as_posix())
     if run.returncode != 0:
         raise SideBySideError(f"signoff refuses {Path(config).as_posix()} "
                               f"(exit {run.returncode})")
 
 
 def run_signoff(config):
-    command = ["signoff", "run", Path(config).as_posix(), "--only", "drc"]
-    say("$ " + " ".join(command))
     started = time.time()
-    try:
-        run = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL,
-                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError:
-        raise SideBySideError("signoff is not on PATH")
-    for line in run.stdout.splitlines():
-        say("  " + line)
+    run = signoff("run", Path(config).as_posix(), "--only", "drc")
     if run.returncode not in (0, 1):
         raise SideBySideError(f"signoff exited with {run.returncode}; the configuration "
                               "was not run")
