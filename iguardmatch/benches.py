@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from .netlist import environment
+from . import netlist
 
 # Bench name and its template
 BENCHES = {
@@ -15,7 +15,7 @@ BENCHES = {
 
 
 def render(name, **values):
-    return environment().get_template(BENCHES[name]).render(**values)
+    return netlist.render(BENCHES[name], **values)
 
 
 def write_all(build="build", log=print):

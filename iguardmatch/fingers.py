@@ -67,6 +67,15 @@ def snap(value):
     return (value // GRID) * GRID
 
 
+def area_span(x0, x1, height):
+    """Widen a Metal1 bar from (x0, x1) about its middle until it meets M1.d."""
+    least = -(-rule("M1.d") // height)
+    if x1 - x0 < least:
+        grow = snap((least - (x1 - x0) + 2 * GRID - 1) // 2 + GRID)
+        x0, x1 = x0 - grow, x1 + grow
+    return x0, x1
+
+
 class MosKind:
     """Model and body rail of an "n" or "p" device."""
 
@@ -188,10 +197,7 @@ class ArrayLayout:
         m1_low, m1_high = pc_low - rule("M1.c1"), pc_high + rule("M1.c1")
         g_x0 = pc_x[active[0]] - rule("M1.c1")
         g_x1 = pc_x[active[-1]] + cnt_a + rule("M1.c1")
-        least = -(-rule("M1.d") // (m1_high - m1_low))
-        if g_x1 - g_x0 < least:
-            grow = snap((least - (g_x1 - g_x0) + 2 * GRID - 1) // 2 + GRID)
-            g_x0, g_x1 = g_x0 - grow, g_x1 + grow
+        g_x0, g_x1 = area_span(g_x0, g_x1, m1_high - m1_low)
         c.add("m1", g_x0, m1_low, g_x1, m1_high)
         # Label the bar beside its first contact, off the cut
         c.label("G", "m1", pc_x[active[0]] - rule("M1.c1") // 2 // GRID * GRID,

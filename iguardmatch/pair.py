@@ -5,8 +5,8 @@ from dataclasses import dataclass
 from fractions import Fraction
 from types import SimpleNamespace
 
-from .fingers import (BUS_GAP, BUS_HEIGHT, STRIP_WIDTH, FingerArray, MosKind, check_plan,
-                      poly_span, row_plan, snap)
+from .fingers import (BUS_GAP, BUS_HEIGHT, STRIP_WIDTH, FingerArray, MosKind, area_span,
+                      check_plan, poly_span, row_plan, snap)
 from .geometry import Cell, check_grid
 from .rules import GRID, RuleError, rule
 
@@ -306,10 +306,7 @@ class PairLayout:
             x1 = max(active) + pc_offset + cnt_a + rule("M1.c1")
             if level == 2:
                 x0, x1 = centres[0] - half, centres[-1] + half
-            least = -(-rule("M1.d") // (high - low))
-            if x1 - x0 < least:
-                grow = snap((least - (x1 - x0) + 2 * GRID - 1) // 2 + GRID)
-                x0, x1 = x0 - grow, x1 + grow
+            x0, x1 = area_span(x0, x1, high - low)
             c.add("m1", x0, dy + low, x1, dy + high)
             bars[level] = (x0, dy + low, x1, dy + high)
             if level < 2 and labels:
