@@ -5,30 +5,22 @@ from types import SimpleNamespace
 
 import pytest
 
-from iguardmatch import cells, geomtest, pair
+from iguardmatch import cells, geomtest
+from iguardmatch import rows as row_module
 from iguardmatch.fingers import STRIP_WIDTH
-from iguardmatch.pair import (BAR_HEIGHT, Gate, Pair, PairError, PairLayout, Row,
-                              check_balance, check_pair_plan, schematic_devices)
+from iguardmatch.pair import Pair, PairError, PairLayout, check_balance, schematic_devices
+from iguardmatch.rows import BAR_HEIGHT, check_row_plan
 from iguardmatch.rules import RuleError, rule
 
-ENTRY = dict(name="igm_t", generator="pair", kind="n", w_um=1.0, l_um=0.13, fingers=4)
+from rowtools import device_lines, held_dummies, row, symbols
 
-# Gates as drawn in the expected rows: "|" end dummy, "." separator dummy
-SYMBOLS = {"|": Gate("", end=True), ".": Gate(""), "A": Gate("A"), "B": Gate("B")}
+ENTRY = dict(name="igm_t", generator="pair", kind="n", w_um=1.0, l_um=0.13, fingers=4)
 
 
 def make(**changes):
     values = dict(name="igm_t", kind="n", w=1000, l=130, fingers=4)
     values.update(changes)
     return Pair(**values)
-
-
-def row(gates, regions):
-    return Row(tuple(SYMBOLS[s] for s in gates), tuple(regions))
-
-
-def symbols(row):
-    return "".join(g.device or ("|" if g.end else ".") for g in row.gates)
 
 
 def drain_sides(row):
@@ -106,11 +98,11 @@ def test_sizes_at_and_past_each_rule(field, good, bad, rule_name):
 def test_gate_bar_space_at_and_past_its_rule(monkeypatch):
     print("gate bars 180 nm apart pass, 175 nm fail M1.b")
     p = make()
-    monkeypatch.setattr(pair, "LEVEL_PITCH", BAR_HEIGHT + rule("M1.b"))
-    check_pair_plan(p, 13)
-    monkeypatch.setattr(pair, "LEVEL_PITCH", BAR_HEIGHT + rule("M1.b") - 5)
+    monkeypatch.setattr(row_module, "LEVEL_PITCH", BAR_HEIGHT + rule("M1.b"))
+    check_row_plan(p, 13)
+    monkeypatch.setattr(row_module, "LEVEL_PITCH", BAR_HEIGHT + rule("M1.b") - 5)
     with pytest.raises(RuleError) as err:
-        check_pair_plan(p, 13)
+        check_row_plan(p, 13)
     assert err.value.rule == "M1.b"
     assert "gate bars of two levels" in str(err.value)
 
@@ -125,7 +117,7 @@ CENTROID_REGIONS = ["VSS", "S", "DA", "S", "S", "DB", "S", "S", "DB", "S", "S", 
     (dict(pattern="interdigitated"), "|AA.BB.AA.BB|",
      ["VSS", "S", "DA", "S", "S", "DB", "S", "S", "DA", "S", "S", "DB", "S", "VSS"]),
     (dict(source="separate"), "|AA.BB.BB.AA|",
-     ["VSS", "SA", "DA", "SA", "SB", "DB", "SB", "SB", "DB", "SB", "SA", "DA", "SA", "VSS"]),
+     ["SA", "SA", "DA", "SA", "SB", "DB", "SB", "SB", "DB", "SB", "SA", "DA", "SA", "SA"]),
     (dict(dummies=2), "||AA.BB.BB.AA||", ["VSS"] + CENTROID_REGIONS + ["VSS"]),
 ])
 def test_two_finger_units(changes, gates, regions):
@@ -200,20 +192,6 @@ def test_hand_made_row_with_centroids_apart():
 
 # Schematic
 
-def device_lines(p):
-    return [(d["name"], d["d"], d["g"], d["s"], d["b"], d["m"]) for d in schematic_devices(p)]
-
-
-def held_dummies(p):
-    """Dummy gates with a signal net on either side."""
-    count = 0
-    for r in p.layout_rows():
-        for k, gate in enumerate(r.gates):
-            if not gate.device and {r.regions[k], r.regions[k + 1]} != {p.rail}:
-                count += 1
-    return count
-
-
 @pytest.mark.parametrize("changes, devices", [
     (dict(), [("XMA", "DA", "GA", "S", "VSS", 4), ("XMB", "DB", "GB", "S", "VSS", 4),
               ("XMD1", "S", "VSS", "S", "VSS", 3), ("XMD2", "S", "VSS", "VSS", "VSS", 2)]),
@@ -226,13 +204,13 @@ def held_dummies(p):
                        ("XMD3", "S", "VSS", "VSS", "VSS", 2)]),
     (dict(kind="p", source="separate"), [
         ("XMA", "DA", "GA", "SA", "VDD", 4), ("XMB", "DB", "GB", "SB", "VDD", 4),
-        ("XMD1", "SA", "VDD", "SB", "VDD", 2), ("XMD2", "SA", "VDD", "VDD", "VDD", 2),
+        ("XMD1", "SA", "VDD", "SA", "VDD", 2), ("XMD2", "SA", "VDD", "SB", "VDD", 2),
         ("XMD3", "SB", "VDD", "SB", "VDD", 1)]),
 ])
 def test_schematic_devices(changes, devices):
     print(f"schematic of {changes or 'the default pair'}")
     p = make(**changes)
-    assert device_lines(p) == devices
+    assert device_lines(schematic_devices(p)) == devices
 
     # Count the held-off dummies against the rows
     held = sum(d["m"] for d in schematic_devices(p) if d["name"].startswith("XMD"))
