@@ -11,6 +11,7 @@ from . import netlist
 # Bench name and its template
 BENCHES = {
     "pair": "pair.sp.j2",
+    "mirror": "mirror.sp.j2",
 }
 
 

@@ -6,10 +6,13 @@ from pathlib import Path
 
 from .fingers import ArrayLayout, FingerArray, schematic_devices
 from .geometry import Cell, GeometryError
+from .mirror import Mirror, MirrorLayout
+from .mirror import schematic_devices as mirror_devices
 from .netlist import render
-from .pair import SHIELD_HEIGHT, Pair, PairLayout
+from .pair import Pair, PairLayout
 from .pair import schematic_devices as pair_devices
 from .ring import Ring
+from .rows import SHIELD_HEIGHT
 from .rules import RuleError, rule
 
 # Space from the enclosed devices to the inner edge of a ring; it keeps the
@@ -37,7 +40,7 @@ class Design:
     netlist: str
     guarded: bool       # every MOS must sit inside a closed ring of its tap type
     dummies: bool       # every row must end in a dummy at both ends
-    centroid: bool = False  # the devices form one common-centroid group
+    centroid: object = False    # True: one common-centroid group; "gate": a group a gate net
 
 
 def finger_params(name, entry, tap):
@@ -98,29 +101,48 @@ def ring_design(entry, source):
     return Design(name, "ring", cell, netlist, guarded=True, dummies=inner.dummies > 0)
 
 
-def pair_design(entry, source):
+def row_params(entry, cls, **extra):
+    """Parameters of a generator drawn in matched rows, from a design entry."""
     name = entry["name"]
     try:
-        params = Pair(
-            name=f"{name}_pair", kind=entry["kind"], w=nm(entry["w_um"], f"{name} w_um"),
-            l=nm(entry["l_um"], f"{name} l_um"), fingers=entry["fingers"],
-            pattern=entry.get("pattern", "centroid"), rows=entry.get("rows", 1),
-            dummies=entry.get("dummies", 1), source=entry.get("source", "common"),
-            order=entry.get("order", ""),
-            shield=nm(entry.get("shield_um", SHIELD_HEIGHT / 1000), f"{name} shield_um"))
+        return cls(
+            name=f"{name}_{cls.__name__.lower()}", kind=entry["kind"],
+            w=nm(entry["w_um"], f"{name} w_um"), l=nm(entry["l_um"], f"{name} l_um"),
+            fingers=entry["fingers"], pattern=entry.get("pattern", "centroid"),
+            dummies=entry.get("dummies", 1), order=entry.get("order", ""),
+            shield=nm(entry.get("shield_um", SHIELD_HEIGHT / 1000), f"{name} shield_um"),
+            **{key: entry.get(key, default) for key, default in extra.items()})
     except KeyError as err:
-        raise GeometryError(f"{name}: pair entry has no {err.args[0]}")
-    layout = PairLayout(params)
+        raise GeometryError(f"{name}: {cls.__name__.lower()} entry has no {err.args[0]}")
+
+
+def guarded(entry, generator, params, layout, devices, source, what, centroid):
+    """A design of rows inside the ring of their own tap type."""
+    name = entry["name"]
     kind = "substrate" if params.kind == "n" else "nwell"
     cell = guard(name, layout.cell, layout.rail_columns, kind, entry)
-    netlist = render("devices.spice.j2", name=name, ports=cell.ports,
-                     devices=pair_devices(params), source=source,
-                     description=f"{params.model} {params.pattern} pair inside a {kind} ring")
-    return Design(name, "pair", cell, netlist, guarded=True, dummies=True,
-                  centroid=params.pattern == "centroid")
+    netlist = render("devices.spice.j2", name=name, ports=cell.ports, devices=devices,
+                     source=source, description=f"{params.model} {what} inside a {kind} ring")
+    return Design(name, generator, cell, netlist, guarded=True, dummies=True,
+                  centroid=centroid)
 
 
-GENERATORS = {"fingers": fingers_design, "ring": ring_design, "pair": pair_design}
+def pair_design(entry, source):
+    params = row_params(entry, Pair, rows=1, source="common")
+    return guarded(entry, "pair", params, PairLayout(params), pair_devices(params), source,
+                   f"{params.pattern} pair", centroid=params.pattern == "centroid")
+
+
+def mirror_design(entry, source):
+    params = row_params(entry, Mirror, ratio=1, cascode=False)
+    stack = "cascode mirror" if params.cascode else "mirror"
+    return guarded(entry, "mirror", params, MirrorLayout(params), mirror_devices(params), source,
+                   f"1:{params.ratio} {params.pattern} {stack}",
+                   centroid="gate" if params.pattern == "centroid" else False)
+
+
+GENERATORS = {"fingers": fingers_design, "ring": ring_design, "pair": pair_design,
+              "mirror": mirror_design}
 
 
 def load(path):

@@ -48,6 +48,7 @@ class Report:
     rows: dict = field(default_factory=dict)        # row index -> gates in order
     rings: dict = field(default_factory=dict)       # "n"/"p" -> count of closed tap rings
     centroids: dict = field(default_factory=dict)   # device key -> (x, y) in nm
+    groups: dict = field(default_factory=dict)      # group name -> device keys
     dummy_centroid: tuple = None
     failures: list = field(default_factory=list)
 
@@ -196,39 +197,80 @@ def check_dummy_rows(report):
                         "belongs to no row")
 
 
-def check_centroid(report):
+def centroid_mode(value):
+    """The centroid check asked for: None, "all" or "gate"."""
+    if value is False:
+        return None
+    if value is True or value == "all":
+        return "all"
+    if value == "gate":
+        return "gate"
+    raise ValueError(f"unknown centroid mode {value!r}; known: False, True, 'all', 'gate'")
+
+
+def group_name(kind, gate):
+    return f"{kind}MOS gate {gate}"
+
+
+def furthest_pair(centroids, keys):
+    """The two devices of keys lying furthest apart, their squared distance and the
+    count of pairs beyond one grid."""
+    pairs = [(a, b) for i, a in enumerate(keys) for b in keys[i + 1:]]
+    spread = {pair: squared_distance(*(centroids[k] for k in pair)) for pair in pairs}
+    worst = max(pairs, key=spread.get)
+    beyond = sum(1 for d in spread.values() if d > CENTROID_TOLERANCE ** 2)
+    return worst, spread[worst], beyond, len(pairs)
+
+
+def check_centroid(report, mode="all"):
     devices = {key: gates for key, gates in report.devices.items() if not gates[0].dummy}
-    if len(devices) < 2:
-        report.fail(f"called common centroid but yields {len(devices)} device(s)")
-        return
-    report.centroids = {key: gate_centroid(gates) for key, gates in devices.items()}
     limit = CENTROID_TOLERANCE ** 2
 
-    # Find the two devices whose centroids lie furthest apart
-    keys = list(report.centroids)
-    pairs = [(a, b) for i, a in enumerate(keys) for b in keys[i + 1:]]
-    spread = {pair: squared_distance(*(report.centroids[k] for k in pair)) for pair in pairs}
-    worst = max(pairs, key=spread.get)
-    beyond = sum(1 for d in spread.values() if d > limit)
-    if spread[worst] > limit:
-        first, second = worst
-        report.fail(f"centroids of {device_name(first)} and {device_name(second)} lie "
-                    f"{nm_text(math.sqrt(spread[worst]))} nm apart, more than "
-                    f"{CENTROID_TOLERANCE} nm ({beyond} of {len(pairs)} device pairs beyond it)")
+    # Form the groups
+    if mode == "all":
+        if len(devices) < 2:
+            report.fail(f"called common centroid but yields {len(devices)} device(s)")
+            return
+        report.groups = {"all devices": list(devices)}
+    elif mode == "gate":
+        by_gate = {}
+        for key in sorted(devices):
+            by_gate.setdefault(group_name(key[0], key[1]), []).append(key)
+        report.groups = {name: keys for name, keys in by_gate.items() if len(keys) > 1}
+        if not report.groups:
+            report.fail("called common centroid by gate but no gate net holds two devices "
+                        f"({len(devices)} device(s) on {len(by_gate)} gate net(s))")
+            return
+    else:
+        raise ValueError(f"unknown centroid mode {mode!r}")
+    report.centroids = {key: gate_centroid(gates) for key, gates in devices.items()}
+
+    # Report every group beyond one grid, the widest spread first
+    spreads = []
+    for name, keys in report.groups.items():
+        worst, distance, beyond, pairs = furthest_pair(report.centroids, keys)
+        if distance > limit:
+            spreads.append((-distance, name, worst, beyond, pairs))
+    for distance, name, (first, second), beyond, pairs in sorted(spreads):
+        where = "" if mode == "all" else f" on gate net {first[1]}"
+        report.fail(f"centroids of {device_name(first)} and {device_name(second)}{where} lie "
+                    f"{nm_text(math.sqrt(-distance))} nm apart, more than "
+                    f"{CENTROID_TOLERANCE} nm ({beyond} of {pairs} device pairs beyond it)")
 
     # Compare the dummies with the mean of the device centroids. A group
     # without dummies is left to the end-dummy check.
     dummies = [g for g in report.gates if g.dummy]
     if not dummies:
         return
-    group = (sum(c[0] for c in report.centroids.values()) / len(keys),
-             sum(c[1] for c in report.centroids.values()) / len(keys))
+    count = len(report.centroids)
+    mean = (sum(c[0] for c in report.centroids.values()) / count,
+            sum(c[1] for c in report.centroids.values()) / count)
     report.dummy_centroid = gate_centroid(dummies)
-    off = squared_distance(report.dummy_centroid, group)
+    off = squared_distance(report.dummy_centroid, mean)
     if off > limit:
         report.fail("centroid of the dummy gates lies "
                     f"{nm_text(math.sqrt(off))} nm from the group's centroid at "
-                    f"({nm_text(group[0])}, {nm_text(group[1])}) nm, more than "
+                    f"({nm_text(mean[0])}, {nm_text(mean[1])}) nm, more than "
                     f"{CENTROID_TOLERANCE} nm")
 
 
@@ -275,9 +317,14 @@ def check(path, guarded=False, dummies=False, centroid=False):
     # Dummies outside every row
     check_dummy_rows(report)
 
-    # Common-centroid group
-    if centroid:
-        check_centroid(report)
+    # Common-centroid groups
+    try:
+        mode = centroid_mode(centroid)
+    except ValueError as err:
+        report.fail(str(err))
+        mode = None
+    if mode:
+        check_centroid(report, mode)
 
     # Guard rings
     for kind, region in taps.items():
@@ -308,8 +355,14 @@ def summary(report):
     lines.append(f"{state} {report.cell}: {len(report.gates)} gates, {len(devices)} devices, "
                  f"{n_dummy} dummies, {len(report.rows)} rows, "
                  f"rings n={report.rings.get('n', 0)} p={report.rings.get('p', 0)}")
-    for key, (x, y) in report.centroids.items():
-        lines.append(f"  centroid of {device_name(key)}: ({nm_text(x)}, {nm_text(y)}) nm")
+    grouped = {key for keys in report.groups.values() for key in keys}
+    alone = [key for key in report.centroids if key not in grouped]
+    for name, keys in list(report.groups.items()) + [("alone on their gate nets", alone)]:
+        if keys:
+            lines.append(f"  {name}:")
+        for key in keys:
+            x, y = report.centroids[key]
+            lines.append(f"    centroid of {device_name(key)}: ({nm_text(x)}, {nm_text(y)}) nm")
     if report.dummy_centroid is not None:
         x, y = report.dummy_centroid
         lines.append(f"  centroid of the dummies: ({nm_text(x)}, {nm_text(y)}) nm")
@@ -336,8 +389,11 @@ def main(argv=None):
                         help="every MOS must lie inside a closed ring of its tap type")
     parser.add_argument("--dummies", action="store_true",
                         help="every row must end in a dummy at both ends")
-    parser.add_argument("--centroid", action="store_true",
-                        help="the devices must form one common-centroid group")
+    modes = parser.add_mutually_exclusive_group()
+    modes.add_argument("--centroid", action="store_true",
+                       help="the devices must form one common-centroid group")
+    modes.add_argument("--centroid-by-gate", action="store_true",
+                       help="the devices on each gate net must form a common-centroid group")
     parser.add_argument("--designs", help="check every cell of this design file")
     parser.add_argument("--gds-dir", default="build/gds")
     args = parser.parse_args(argv)
@@ -345,7 +401,8 @@ def main(argv=None):
         parser.error("give GDS files or --designs")
 
     # Cells of a design file carry their own expectations
-    jobs = [(path, args.guarded, args.dummies, args.centroid) for path in args.gds]
+    centroid = "gate" if args.centroid_by_gate else args.centroid
+    jobs = [(path, args.guarded, args.dummies, centroid) for path in args.gds]
     failed = 0
     if args.designs:
         from . import cells
