@@ -1,12 +1,11 @@
 Design review
 =============
 
-The plan of the library and the comparator was read by three reviewers, each
-looking for one kind of failure: ordinary operation, limits and mode changes,
-and budgets. Ten findings remained after duplicates were merged. The table
-gives each one, the fix taken into the plan, and the test or run that covers
-it. A finding whose part is not built yet names the part that will cover it,
-and that part stands in ``signoff/pending``.
+The project's "Design review of the architecture" lists ten findings on the
+plan of the library and the comparator. The table gives each one, the fix
+taken into the plan, and the test or run of this project that covers it. A
+finding whose part is not built yet names the part that will cover it, and
+that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +39,15 @@ and that part stands in ``signoff/pending``.
        5%, with the extra drain capacitance on one side and then on the
        other. Fault ``drain_metal`` (2 um of extra Metal1 on one drain of
        igm_pair_centroid) must fail ``pair_offset_centroid``, and gave 1083
-       to 1729 uV against the 100 uV limit. The mirror bench and the fault on
-       the mirror's source strap come with the mirrors.
+       to 1729 uV against the 100 uV limit. The mirror bench is DC, and its
+       stand-in tests hold it to a hand calculation within 5% with a source
+       resistance on one side and then on the other. Fault
+       ``mirror_source_strap`` (one output source strap of igm_mirror
+       narrowed from 210 to 160 nm) does not fail ``mirror_error`` and is a
+       listed miss. The finding's example is a contact at 50 uA, and the
+       mirror runs at the comparator's 5 uA, where one output finger needs
+       about 400 ohm in its source to move the ratio by 0.5%. The narrowed
+       strap moved the figure from -0.00092% to -0.00135% at ff_cold.
    * - 3
      - The long noise bench at seven corners would take about 100 minutes of
        CI and pass signoff's run limit.
@@ -73,7 +79,11 @@ and that part stands in ``signoff/pending``.
        include a 1:1 mirror with one output finger shifted 0.5 um, which
        fails, and centroids one grid apart, which pass, against two grids,
        which fail. Fault ``dummy_off_centroid`` must fail the geometry test
-       on igm_pair_centroid. The mirror cells come with the mirrors.
+       on igm_pair_centroid. A common-centroid mirror is checked for each gate
+       net, so the reference and output devices of igm_mirror, and of each
+       row of igm_mirror_cascode and igm_mirror_p, must share a centroid. Its
+       tests shift one output finger of a two-row cascode by 10 nm (passes)
+       and 15 nm (fails), in each row.
    * - 6
      - The 40-sample mean row misses by chance with 6% probability at a sigma
        of 3.4 mV, and the fixed seeds keep such a miss.
@@ -115,7 +125,13 @@ and that part stands in ``signoff/pending``.
        tests/test_pair.py, including D A B B A D with shared diffusion in
        both orders). The rows ``pair_offset_centroid`` and
        ``pair_offset_interdigitated`` are met at all seven corners after RC
-       extraction (1 to 7 uV, user guide, Primitives, section Matching).
+       extraction (1 to 7 uV, user guide, Primitives, section Matching). The
+       mirror generator uses the same rows. A dummy with the rail beyond it
+       counts as a neighbour of its own kind, because at ff_hot such a dummy
+       beside the output cascode's sources raised igm_mirror_cascode's output
+       by 0.81%. The cascode row is therefore drawn tied, and the row
+       ``mirror_cascode_error`` is met at all seven corners (-0.0076 to
+       -0.0097%).
 
 Second review
 -------------

@@ -7,11 +7,12 @@ writes the schematic netlists through Jinja2 templates and writes Magic Tcl
 that paints each layout against the kit's Magic technology file. Magic, run in
 batch mode, writes the GDS.
 
-This release holds the MOS finger array, the substrate and n-well guard rings
-and the differential pair (interdigitated, or common centroid in one or two
-rows). The current mirrors and the comparator are not built yet, and each of
-their rows stands in `signoff/pending`. The user guide's page Primitives
-describes every generator and its parameters.
+This release holds the primitive library: the MOS finger array, the
+substrate and n-well guard rings, the differential pair (interdigitated, or
+common centroid in one or two rows) and the current mirror (1:N, with an
+optional cascode row). The comparator is not built yet, and each of its rows
+stands in `signoff/pending`. The user guide's page Primitives describes every
+generator and its parameters.
 
 ## Set-up
 
@@ -47,6 +48,12 @@ built.
 | igm_pair_interdigitated | pair | the same devices, units A B A B |
 | igm_pair_centroid_rows | pair | the same devices in two rows, A B over B A |
 | igm_pair_centroid_p | pair | sg13_lv_pmos, 2 fingers of 1 um by 0.13 um a device, two rows, separate sources, inside an n+ ring |
+| igm_mirror | mirror | sg13_lv_nmos, 1:2, reference of 2 fingers of 2 um by 1 um, units O R O, inside a p+ ring |
+| igm_mirror_cascode | mirror | the same mirror under a cascode row of the same units |
+| igm_fingers_n_wide | finger array | sg13_lv_nmos, 8 fingers of 4 um by 0.26 um, two dummies at each end |
+| igm_ring_substrate_wide | substrate ring | a 0.6 um band around 4 fingers of 4 um by 0.5 um |
+| igm_pair_centroid_large | pair | sg13_lv_nmos, 8 fingers of 4 um by 0.5 um a device, two dummies at each end |
+| igm_mirror_p | mirror | sg13_lv_pmos cascode mirror, 1:4, reference of 2 fingers of 1 um by 0.5 um |
 
 The parameters of each cell are in `designs/primitives.toml`, and the user
 guide's page Primitives describes every key. Every port is labelled on metal in the
@@ -59,6 +66,8 @@ top cell.
 | GA, GB | Metal1 | gate bars of the pair's devices A and B |
 | DA, DB | Metal2 | drain buses of A and B |
 | S, or SA and SB | Metal2 | source buses of the pair |
+| IN, OUT | Metal2 | the mirror's reference drain (also its gate) and output drain |
+| S | Metal2 | the mirror's source bus |
 | VSS or VDD | Metal1 | tap row or ring, which is also the body |
 
 Dummy gates are tied to the body rail (VSS for NMOS, VDD for PMOS), as is the
@@ -87,15 +96,20 @@ belongs to no row, when a guarded cell holds no closed tap ring, and when a
 MOS of a guarded cell lies outside a closed ring of its own tap type. For a
 common-centroid cell it also fails when the devices' centroids lie more than
 one grid (5 nm) apart, when the dummies' centroid lies more than one grid from
-theirs, or when the cell yields fewer than two devices.
+theirs, or when the cell yields fewer than two devices. A common-centroid
+mirror is checked for each gate net, so the reference and output devices on
+one gate must share a centroid.
 
 ## Benches
 
 `make benches` renders the testbench decks from templates/ into
 build/benches/. The pair bench (pair.sp) finds, by bisection, the input at
 which both precharged drains of each pair cross 0.6 V together, and prints
-`offset_centroid_uv` and `offset_interdigitated_uv`. Its stand-in tests run it
-on behavioural pairs with a known drain imbalance under ngspice.
+`offset_centroid_uv` and `offset_interdigitated_uv`. The mirror bench
+(mirror.sp) feeds each mirror 5 uA, holds its output at the voltage of its
+input and prints the output over twice the reference, less one, in percent,
+as `error_pct` and `error_cascode_pct`. The stand-in tests run both benches on
+behavioural cells with a known imbalance under ngspice.
 
     python -m iguardmatch.balance NETLIST CELL DA DB    # drain capacitance balance
     python3 scripts/side_by_side.py                      # finger array beside the kit's generator

@@ -76,7 +76,13 @@ interdigitated pair, a multiple of four for a common centroid), and one finger
 otherwise. A common centroid with an odd number of fingers is refused,
 and so is an explicit order that gives A and B a different number of fingers,
 different drain or source neighbours, or (for a common centroid) centroids
-that differ.
+that differ. A dummy with the rail beyond it counts as a neighbour of its own
+kind, because it leaks: at ff and 125 C an end dummy between a signal source
+and the rail passes a fraction of a percent of a weakly inverted unit's
+current. A pattern that gives only one device such dummies is refused. A
+one-row pair with separate sources is drawn tied, which means that the
+diffusion beyond each end dummy carries the net of the unit beside it, so the
+end dummies have one net on both sides and leak nothing.
 
 Gate A is contacted on a Metal1 bar just under the row, gate B on a second bar
 below it, and the dummies on a third, which is the rail. Every active finger
@@ -148,6 +154,85 @@ You can also draw a pair from Python:
     pair = Pair("my_pair", "n", w=1000, l=500, fingers=4, pattern="interdigitated")
     cell = PairLayout(pair).cell
 
+## Current mirror
+
+The mirror generator draws a reference device R and an output device O of
+`ratio` times its fingers inside their own ring. It uses the same rows as the
+pair. Every unit stands between two dummies, the gate of both devices (IN) is
+contacted on one Metal1 bar under the row, and four Metal2 buses run above
+it: a source shield, IN, OUT and a second source shield. The drain strips of
+the reference run down to the gate bar, which makes R a diode. The IN, OUT
+and S labels sit at the middle of the row.
+
+| Pattern | Units (reference of 2 fingers, 1:2) | Rule |
+|---|---|---|
+| centroid | O R O | the unit sequence is a mirror image about the middle |
+| interdigitated | O R O | the reference units are spread evenly among the output units |
+
+A unit has two fingers when the reference has an even number of fingers, and
+one finger otherwise. One-finger units are turned about the middle of the row
+so that both ends of the row are sources. A common centroid needs the unit
+count of R or of O to be even, so a 1:1 or 1:3 mirror of one reference unit is
+refused with the finger count that it needs. An explicit order is refused when
+it gives the devices other than 1:N fingers, when the output's drain and
+source neighbours are not N times the reference's, or (for a common centroid)
+when the centroids differ.
+
+With `cascode = true` the cascode devices, of the same units and order, form
+a second row above the first. The lower row holds the mirror devices, whose
+gate (X) is tied to the reference's drain. The upper row holds the cascodes,
+whose gate is IN and whose sources (X for the reference, Y for the output) are
+the upper row's outer buses. Metal3 links join X at the left end of the rows
+and Y at the right end, as mirror images. The upper row is tied. In a first layout the output
+cascode's sources sat next to end dummies with VSS beyond them, and at ff_hot
+that leak raised the output current: `signoff sim` of the mirror bench gave
++0.806% on the extracted cell and +0.815% on the schematic, against ±0.5%.
+
+IN sits two gate-source voltages above S. At 5 uA the mirror bench puts IN of
+igm_mirror_cascode at 0.464 V (ff_hot), 0.671 V (tt) and 0.836 V (ss_cold),
+against 0.218, 0.317 and 0.396 V for igm_mirror, so the source that feeds IN
+keeps about 0.36 V of a 1.2 V supply at ss and -40 C.
+
+| Key | Meaning |
+|---|---|
+| generator | `mirror` |
+| kind | `n` or `p` |
+| w_um, l_um | width and length of one finger |
+| fingers | fingers of the reference device |
+| ratio | output fingers for each reference finger (default 1) |
+| cascode | `true` for a cascode row above the mirror (default `false`) |
+| pattern | `centroid` (default) or `interdigitated` |
+| dummies | dummy gates at each end of every row (default 1, at least 1) |
+| order | units left to right as a string of R and O (optional) |
+| shield_um | height of the two outer buses (default 2.0) |
+| width_um, pitch_um | band width and contact pitch of the ring, as for a ring |
+
+| Port | Layer | Net |
+|---|---|---|
+| IN | Metal2 | reference drain and the gate (the upper row's drain bus for a cascode) |
+| OUT | Metal2 | output drain |
+| S | Metal2 | sources of the mirror devices |
+| VSS or VDD | Metal1 | ring, which is also the body |
+
+This is the schematic of igm_mirror_cascode as the generator writes it:
+
+    .subckt igm_mirror_cascode IN OUT S VSS
+    XR X X S VSS sg13_lv_nmos w=2.0u l=1.0u ng=1 m=2
+    XO Y X S VSS sg13_lv_nmos w=2.0u l=1.0u ng=1 m=4
+    XRC IN IN X VSS sg13_lv_nmos w=2.0u l=1.0u ng=1 m=2
+    XOC OUT IN Y VSS sg13_lv_nmos w=2.0u l=1.0u ng=1 m=4
+    XMD1 S VSS S VSS sg13_lv_nmos w=2.0u l=1.0u ng=1 m=2
+    XMD2 S VSS VSS VSS sg13_lv_nmos w=2.0u l=1.0u ng=1 m=2
+    XMD3 X VSS Y VSS sg13_lv_nmos w=2.0u l=1.0u ng=1 m=2
+    XMD4 Y VSS Y VSS sg13_lv_nmos w=2.0u l=1.0u ng=1 m=2
+    .ends igm_mirror_cascode
+
+Note that a one-finger mirror with an odd unit count leaves the reference's
+drain beside a dummy with a source beyond it, where the output's drains see
+their own net. The generator accepts it, because neither side is the rail,
+but at hot corners that dummy leaks between S and the reference's drain. Use
+an even finger count for a mirror that must hold its ratio at 125 C.
+
 ## Sign-off cells
 
 | Cell | Generator | Contents |
@@ -160,11 +245,19 @@ You can also draw a pair from Python:
 | igm_pair_interdigitated | pair | the same devices, units A B A B |
 | igm_pair_centroid_rows | pair | the same devices in two rows, A B over B A |
 | igm_pair_centroid_p | pair | sg13_lv_pmos, 2 fingers of 1 um by 0.13 um a device, two rows of one-finger units, separate sources |
+| igm_mirror | mirror | sg13_lv_nmos, 1:2, reference of 2 fingers of 2 um by 1 um, units O R O |
+| igm_mirror_cascode | mirror | the same mirror under a cascode row of the same units |
+| igm_fingers_n_wide | finger array | sg13_lv_nmos, 8 fingers of 4 um by 0.26 um, two dummies at each end |
+| igm_ring_substrate_wide | substrate ring | a 0.6 um band at a 0.5 um contact pitch around 4 fingers of 4 um by 0.5 um |
+| igm_pair_centroid_large | pair | sg13_lv_nmos, 8 fingers of 4 um by 0.5 um a device, units A B B A A B B A, two dummies at each end |
+| igm_mirror_p | mirror | sg13_lv_pmos cascode mirror, 1:4, reference of 2 fingers of 1 um by 0.5 um, units O O R O O |
 
-The two pairs of the specification stand for the preamplifier's input pair.
-The other two pair cells put the two-row layout, and a PMOS pair with its
-n-well ring and separate sources, through DRC, LVS and extraction. Their
-offsets are not specified, and no bench measures them.
+The two pairs of the specification stand for the preamplifier's input pair,
+and the two NMOS mirrors for its bias and tail. The other pair cells put the
+two-row layout, and a PMOS pair with its n-well ring and separate sources,
+through DRC, LVS and extraction. The last four cells are a second size of each
+generator. Only the cells of the specification's rows are measured by a
+bench.
 
 ### Faults
 
@@ -177,16 +270,23 @@ it is a deliberate test bug.
 | resize_fingers_n, resize_fingers_p | fingers of the array 3% wider in the layout only | lvs of that cell |
 | resize_ring_substrate, resize_ring_nwell | fingers of the enclosed array 3% wider in the layout only | lvs of that cell |
 | remove_substrate_ring | the substrate ring keeps only its Metal1 | geometry test ("holds no closed tap ring") |
-| resize_pair_centroid, resize_pair_interdigitated, resize_pair_centroid_rows, resize_pair_centroid_p | gates of device A 3% longer (to the next grid) in the layout only | lvs of that cell |
+| resize_fingers_n_wide, resize_ring_substrate_wide | the same for the second sizes | lvs of that cell |
+| resize_pair_centroid, resize_pair_interdigitated, resize_pair_centroid_rows, resize_pair_centroid_p, resize_pair_centroid_large | gates of device A 3% longer (to the next grid) in the layout only | lvs of that cell |
+| resize_mirror | gates of the output device 3% longer in the layout only | lvs of igm_mirror |
+| resize_mirror_cascode | gates of the output device under the cascode 3% longer | lvs of igm_mirror_cascode |
+| resize_mirror_p | gates of the reference cascode 3% longer | lvs of igm_mirror_p |
 | dummy_off_centroid | the right end dummy of igm_pair_centroid 50 nm further right | geometry test (dummy centroid) |
 | diffusion_spacing | the ring of igm_pair_centroid 205 nm from the pair's diffusion | drc of igm_pair_centroid |
 | drain_metal | one drain strip of A in igm_pair_centroid 2 um longer | row pair_offset_centroid |
+| mirror_source_strap | the Metal1 strap of one output source of igm_mirror narrowed from 210 to 160 nm | row mirror_error |
 
-The fault diffusion_spacing is caught in its own run (the deck reports Act.b
-and pSD.d on igm_pair_centroid), but signoff does not yet credit it. The clean
-DRC run still holds errors for the mirror cells, which are not built yet, and
-signoff counts no failing item that the clean run lacks while that run has
-errors. The fault stands in signoff/pending until the mirrors are drawn.
+Every fault but mirror_source_strap fails as it must. That one is a listed
+miss in signoff/pending, and it keeps the verdict of the primitives at
+SIGNOFF OPEN. The narrowed strap adds under 1 ohm to one of the four output
+fingers. At 5 uA a finger's source needs about 400 ohm to move the ratio by
+0.5%, because a schematic run at tt with 100 ohm in one output finger's
+source gave -0.12%. On a patched copy, `signoff sim` of the mirror bench moved
+error_pct at ff_cold from -0.00092% to -0.00135%.
 
 ## Matching
 
@@ -243,13 +343,44 @@ the two-row PMOS pair with one-finger units is the least balanced. Its links
 between the rows are a larger part of its short drains, and the two gate
 levels are not mirror images of each other. Its offset is not specified.
 
+The mirror bench (templates/mirror.sp.j2, rendered to build/benches/mirror.sp)
+feeds IN of each mirror from an ideal 5 uA source, the comparator's bias
+current, holds OUT at the voltage of IN with an ideal voltage-controlled
+source, and solves the operating point. It prints the output current over
+twice the reference current, less one, as error_pct (igm_mirror) and
+error_cascode_pct (igm_mirror_cascode). A missing operating point, IN outside
+the supply, or no output current prints no figure, so the row fails. Its
+stand-in tests run it on behavioural mirrors with a known source resistance on
+one side and then on the other, and hold the result to the hand value within
+5%.
+
+The figures below come from the same `signoff run` on 2026-12-20.
+
+| Corner | igm_mirror (%) | igm_mirror_cascode (%) |
+|---|---|---|
+| tt | -0.0008 | -0.0086 |
+| ss_cold | -0.0008 | -0.0087 |
+| ss_hot | -0.0006 | -0.0076 |
+| ff_cold | -0.0009 | -0.0097 |
+| ff_hot | -0.0009 | -0.0091 |
+| sf | -0.0007 | -0.0084 |
+| fs | -0.0008 | -0.0089 |
+
+Both lie more than fifty times inside ±0.5%. On the schematic, `signoff sim
+--schematic` gave -0.00007% and -0.00016% at tt, so most of each figure comes
+from the extracted wiring.
+
 ### Geometry test
 
-The geometry test reads the GDS alone with klayout.db. For a cell that its
+The geometry test reads the GDS alone with klayout.db. For a pair that its
 design calls common centroid (`pattern = "centroid"`), the area-weighted
 centroids of its devices must lie within one grid (5 nm) of each other, and
 the centroid of all its dummy gates must lie within one grid of the devices'
-mean. It fails when such a cell yields fewer than two devices. In every cell
+mean. It fails when such a cell yields fewer than two devices. A
+common-centroid mirror is checked by gate net: the devices on each gate net
+(the reference and the output, keyed by their drains) must share a centroid,
+so the mirror row and the cascode row of igm_mirror_cascode are two groups.
+Such a cell fails when no gate net holds two devices. In every cell
 it fails on a dummy that belongs to no row, a row that lacks a dummy at either
 end, and a device that lies outside a closed ring of its own tap type where
 the design guards it.
