@@ -345,13 +345,13 @@ class RowsLayout:
                 if dy == 0:
                     self.rail_columns.append((x0, x1, dy + rail_low))
                 continue
-            low = dy + strip_low
+            bottom = dy + strip_low
             if net in levels:
                 if levels[net] != 0:
                     raise MatchError(f"{p.name}: a diode-connected device must have its "
                                      f"gate on the first level, not {net}")
-                low = bars[0][3] - GRID
-            c.add("m1", x0, low, x1, dy + slot_low[3] + heights[3])
+                bottom = bars[0][3] - GRID
+            c.add("m1", x0, bottom, x1, dy + slot_low[3] + heights[3])
             for low, height, slot_net in zip(slot_low, heights, spec.slots):
                 if slot_net == net:
                     v0 = low + snap((height - via) // 2)
