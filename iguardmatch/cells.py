@@ -116,7 +116,7 @@ def row_params(entry, cls, **extra):
         raise GeometryError(f"{name}: {cls.__name__.lower()} entry has no {err.args[0]}")
 
 
-def guarded(entry, generator, params, layout, devices, source, what, centroid):
+def ringed_design(entry, generator, params, layout, devices, source, what, centroid):
     """A design of rows inside the ring of their own tap type."""
     name = entry["name"]
     kind = "substrate" if params.kind == "n" else "nwell"
@@ -129,16 +129,17 @@ def guarded(entry, generator, params, layout, devices, source, what, centroid):
 
 def pair_design(entry, source):
     params = row_params(entry, Pair, rows=1, source="common")
-    return guarded(entry, "pair", params, PairLayout(params), pair_devices(params), source,
-                   f"{params.pattern} pair", centroid=params.pattern == "centroid")
+    return ringed_design(entry, "pair", params, PairLayout(params), pair_devices(params),
+                         source, f"{params.pattern} pair",
+                         centroid=params.pattern == "centroid")
 
 
 def mirror_design(entry, source):
     params = row_params(entry, Mirror, ratio=1, cascode=False)
     stack = "cascode mirror" if params.cascode else "mirror"
-    return guarded(entry, "mirror", params, MirrorLayout(params), mirror_devices(params), source,
-                   f"1:{params.ratio} {params.pattern} {stack}",
-                   centroid="gate" if params.pattern == "centroid" else False)
+    return ringed_design(entry, "mirror", params, MirrorLayout(params), mirror_devices(params),
+                         source, f"1:{params.ratio} {params.pattern} {stack}",
+                         centroid="gate" if params.pattern == "centroid" else False)
 
 
 GENERATORS = {"fingers": fingers_design, "ring": ring_design, "pair": pair_design,

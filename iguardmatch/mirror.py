@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from .fingers import BUS_HEIGHT, FingerArray, MosKind
 from .geometry import check_grid
 from .rows import (PATTERNS, SHIELD_HEIGHT, Device, MatchError, RowSpec, RowsLayout, build_row,
-                   centroids, dummy_devices, environments, spread)
+                   centroids, dummy_devices, environments, spread, whole)
 
 # Reference and output units
 DEVICES = ("R", "O")
@@ -14,10 +14,6 @@ DEVICES = ("R", "O")
 
 class MirrorError(MatchError):
     """A mirror that cannot be drawn matched."""
-
-
-def whole(value, least):
-    return isinstance(value, int) and not isinstance(value, bool) and value >= least
 
 
 @dataclass(frozen=True)

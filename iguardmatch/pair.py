@@ -7,7 +7,7 @@ from .fingers import BUS_HEIGHT, STRIP_WIDTH, FingerArray, MosKind
 from .geometry import check_grid
 from .rows import (PATTERNS, SHIELD_HEIGHT, STACK_M1, STACK_M2, STACK_M3, VIA1_AREA, Device,
                    MatchError, RowSpec, RowsLayout, build_row, centroids, dummy_devices,
-                   environments, snap)
+                   environments, snap, whole)
 from .rules import GRID, rule
 
 SOURCES = ("common", "separate")
@@ -41,13 +41,13 @@ class Pair(MosKind):
         if self.source not in SOURCES:
             raise PairError(f"{self.name}: source must be 'common' or 'separate', "
                             f"not {self.source!r}")
-        if not isinstance(self.fingers, int) or isinstance(self.fingers, bool) or self.fingers < 1:
+        if not whole(self.fingers, 1):
             raise PairError(f"{self.name}: fingers must be a whole number of at least 1")
         if isinstance(self.rows, bool) or self.rows not in (1, 2):
             raise PairError(f"{self.name}: rows must be 1 or 2, not {self.rows!r}")
         if self.rows == 2 and self.pattern != "centroid":
             raise PairError(f"{self.name}: only a common-centroid pair is drawn in two rows")
-        if not isinstance(self.dummies, int) or isinstance(self.dummies, bool) or self.dummies < 1:
+        if not whole(self.dummies, 1):
             raise PairError(f"{self.name}: a matched pair needs at least one dummy at each "
                             f"end of every row, not {self.dummies!r}")
         if self.pattern == "centroid" and self.fingers % 2:

@@ -110,14 +110,19 @@ def spread(count, total):
     return [(2 * k + 1) * total // (2 * count) for k in range(count)]
 
 
-def neighbour(gate, letter, beyond=None, rail=None):
+def whole(value, least):
+    """True for an int (not a bool) of at least least."""
+    return isinstance(value, int) and not isinstance(value, bool) and value >= least
+
+
+def neighbour(gate, letter, beyond, rail):
     """Class of a gate beside a region; a dummy with the rail beyond it leaks."""
     if not gate.device:
-        return "dummy to rail" if rail is not None and beyond == rail else "dummy"
+        return "dummy to rail" if beyond == rail else "dummy"
     return "own" if gate.device == letter else "other"
 
 
-def environments(rows, devices, rail=None):
+def environments(rows, devices, rail):
     """Each device's drain and own source regions by the gates on their two sides.
     A region beyond an end dummy, next to no active gate, is left out."""
     seen = {letter: Counter() for letter in devices}
