@@ -4,9 +4,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cells, magic
-from .geometry import GeometryError
-from .rules import RuleError
+from .layout import cells, magic
+from .layout.geometry import GeometryError
+from .layout.rules import RuleError
 
 
 def build(args):

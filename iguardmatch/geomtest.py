@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .rules import GRID
+from .layout.rules import GRID
 
 # GDS layers of the kit
 ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0)
@@ -405,7 +405,7 @@ def main(argv=None):
     jobs = [(path, args.guarded, args.dummies, centroid) for path in args.gds]
     failed = 0
     if args.designs:
-        from . import cells
+        from .layout import cells
         try:
             designs = cells.load(args.designs)
         except (OSError, ValueError) as err:

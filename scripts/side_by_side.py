@@ -14,8 +14,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from iguardmatch import magic
-from iguardmatch.fingers import ArrayLayout, FingerArray
+from iguardmatch.layout import magic
+from iguardmatch.layout.fingers import ArrayLayout, FingerArray
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = Path("build/sidebyside")

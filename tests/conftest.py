@@ -2,7 +2,7 @@
 
 import pytest
 
-from iguardmatch import magic
+from iguardmatch.layout import magic
 
 
 @pytest.fixture

@@ -1,6 +1,6 @@
 """Helpers of the matched-row tests"""
 
-from iguardmatch.rows import Gate, Row
+from iguardmatch.layout.rows import Gate, Row
 
 
 def device_lines(devices):

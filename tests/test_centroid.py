@@ -5,9 +5,10 @@ import itertools
 import klayout.db as kdb
 import pytest
 
-from iguardmatch import cells, geomtest
-from iguardmatch.fingers import ArrayLayout, FingerArray
-from iguardmatch.geometry import Cell
+from iguardmatch import geomtest
+from iguardmatch.layout import cells
+from iguardmatch.layout.fingers import ArrayLayout, FingerArray
+from iguardmatch.layout.geometry import Cell
 from iguardmatch.geomtest import Gate, Report
 
 # Test rows: NMOS fingers on a 1 um pitch, roomy enough to move a finger 0.5 um

@@ -2,10 +2,10 @@
 
 import pytest
 
-from iguardmatch import cells, fingers
-from iguardmatch.fingers import ArrayLayout, FingerArray, schematic_devices
+from iguardmatch.layout import cells, fingers
+from iguardmatch.layout.fingers import ArrayLayout, FingerArray, schematic_devices
 from iguardmatch.netlist import render
-from iguardmatch.rules import RuleError
+from iguardmatch.layout.rules import RuleError
 
 
 def array(**changes):

@@ -2,8 +2,8 @@
 
 import pytest
 
-from iguardmatch import magic
-from iguardmatch.geometry import Cell, GeometryError, Rect
+from iguardmatch.layout import magic
+from iguardmatch.layout.geometry import Cell, GeometryError, Rect
 
 
 def test_rect_on_grid():

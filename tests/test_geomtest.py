@@ -4,9 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from iguardmatch import cells, geomtest
-from iguardmatch.fingers import ArrayLayout, FingerArray
-from iguardmatch.geometry import Rect
+from iguardmatch import geomtest
+from iguardmatch.layout import cells
+from iguardmatch.layout.fingers import ArrayLayout, FingerArray
+from iguardmatch.layout.geometry import Rect
 
 CASES = Path(__file__).parent / "cases"
 

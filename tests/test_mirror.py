@@ -6,13 +6,13 @@ from fractions import Fraction
 
 import pytest
 
-from iguardmatch import cells
-from iguardmatch.fingers import STRIP_WIDTH
-from iguardmatch.geometry import GeometryError
-from iguardmatch.mirror import Mirror, MirrorError, MirrorLayout, check_balance, schematic_devices
-from iguardmatch.pair import Pair, PairError, PairLayout
-from iguardmatch.rows import Device
-from iguardmatch.rules import GRID, rule
+from iguardmatch.layout import cells
+from iguardmatch.layout.fingers import STRIP_WIDTH
+from iguardmatch.layout.geometry import GeometryError
+from iguardmatch.layout.mirror import Mirror, MirrorError, MirrorLayout, check_balance, schematic_devices
+from iguardmatch.layout.pair import Pair, PairError, PairLayout
+from iguardmatch.layout.rows import Device
+from iguardmatch.layout.rules import GRID, rule
 
 from rowtools import device_lines, held_dummies, row, symbols
 

@@ -5,12 +5,13 @@ from types import SimpleNamespace
 
 import pytest
 
-from iguardmatch import cells, geomtest
-from iguardmatch import rows as row_module
-from iguardmatch.fingers import STRIP_WIDTH
-from iguardmatch.pair import Pair, PairError, PairLayout, check_balance, schematic_devices
-from iguardmatch.rows import BAR_HEIGHT, check_row_plan
-from iguardmatch.rules import RuleError, rule
+from iguardmatch import geomtest
+from iguardmatch.layout import cells
+from iguardmatch.layout import rows as row_module
+from iguardmatch.layout.fingers import STRIP_WIDTH
+from iguardmatch.layout.pair import Pair, PairError, PairLayout, check_balance, schematic_devices
+from iguardmatch.layout.rows import BAR_HEIGHT, check_row_plan
+from iguardmatch.layout.rules import RuleError, rule
 
 from rowtools import device_lines, held_dummies, row, symbols
 

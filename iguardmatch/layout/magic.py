@@ -52,7 +52,7 @@ def tcl_script(cell: Cell, mag_dir: Path, gds_path: Path):
     cell.check_labels()
     rects = cell.flat_rects()
     lines = [
-        f"# {cell.name}: written by iguardmatch.magic from the cell's generator",
+        f"# {cell.name}: written by iguardmatch.layout.magic from the cell's generator",
         "drc off",
         "random seed 1",
         f"cd {{{mag_dir}}}",

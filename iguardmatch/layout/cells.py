@@ -8,7 +8,7 @@ from .fingers import ArrayLayout, FingerArray, schematic_devices
 from .geometry import Cell, GeometryError
 from .mirror import Mirror, MirrorLayout
 from .mirror import schematic_devices as mirror_devices
-from .netlist import render
+from ..netlist import render
 from .pair import Pair, PairLayout
 from .pair import schematic_devices as pair_devices
 from .ring import Ring

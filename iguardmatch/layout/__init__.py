@@ -1,0 +1,1 @@
+"""Layout: geometry model, rules, Magic emitter and the primitive generators"""

@@ -84,7 +84,7 @@ A cell is a set of rectangles on Magic layer types, labels and instances, in
 integer nanometres on the 5 nm grid. An off-grid coordinate, an unknown layer,
 an empty rectangle or a Magic run that reports an error stops the build with a
 message and leaves no GDS for that cell. Every rule value that the generators
-use is kept once in `iguardmatch/rules.py` under its name in "SG13G2 Layout
+use is kept once in `iguardmatch/layout/rules.py` under its name in "SG13G2 Layout
 Rules", and a size below a rule is refused with that rule's name.
 
 The geometry test reads the GDS alone with klayout.db. It finds each gate

@@ -150,7 +150,7 @@ and this is its schematic, as the generator writes it:
 
 You can also draw a pair from Python:
 
-    from iguardmatch.pair import Pair, PairLayout, schematic_devices
+    from iguardmatch.layout.pair import Pair, PairLayout, schematic_devices
     pair = Pair("my_pair", "n", w=1000, l=500, fingers=4, pattern="interdigitated")
     cell = PairLayout(pair).cell
 

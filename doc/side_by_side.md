@@ -9,7 +9,7 @@ The device is an sg13_lv_nmos with 2 fingers, each 2 um wide and 0.5 um long.
 
 | Cell | Generator | Settings | Size (um) |
 |---|---|---|---|
-| igm_sbs_fingers | `FingerArray` and `ArrayLayout`, written by `iguardmatch.magic.write_cell` | dummies 0, tap True | 2.12 x 4.09 |
+| igm_sbs_fingers | `FingerArray` and `ArrayLayout`, written by `iguardmatch.layout.magic.write_cell` | dummies 0, tap True | 2.12 x 4.09 |
 | igm_sbs_kit | `magic::gencell sg13g2::sg13_lv_nmos` in batch Magic | w 2, l 0.5, nf 2, m 1, guard 1, conn_gates 1, topc 0, botc 1, viagate 0 | 3.14 x 3.35 |
 
 These kit settings bring its cell as close to the finger array as they can.
