@@ -4,9 +4,18 @@ PYTHON ?= python3
 DESIGNS := designs/primitives.toml
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all layout netlists benches geomtest unit signoff test pending sidebyside clean
+.PHONY: all devicedata crosscheck layout netlists benches geomtest unit signoff test pending sidebyside clean
 
-all: layout benches
+all: devicedata layout benches
+
+# Sweep the kit's 1.2 V devices at every corner into operating-point tables
+devicedata:
+	$(PYTHON) -m iguardmatch.sizing.devicedata --out build/devicedata
+
+# Compare each sizing prediction with ngspice at one point; make test runs the same in its unit tests
+crosscheck: devicedata
+	$(PYTHON) -m iguardmatch.sizing.kit
+	$(PYTHON) -m iguardmatch.sizing.crosscheck --tables build/devicedata --out build/crosscheck
 
 # Write every netlist and layout from source
 layout:
@@ -39,7 +48,7 @@ pending:
 
 # The test command: each stage prints its time
 test:
-	@set -e; for stage in layout benches unit geomtest signoff pending; do \
+	@set -e; for stage in devicedata layout benches unit geomtest signoff pending; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory PYTHON="$(PYTHON)" $$stage; \
 	  echo "== stage $$stage: $$(( $$(date +%s) - start )) s"; \

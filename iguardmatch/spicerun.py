@@ -6,6 +6,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+KIT = "ihp-sg13g2"
+
 # Lines of the ngspice log that void a run
 ERROR_PATTERNS = (
     re.compile(r"\berror\b", re.IGNORECASE),
@@ -66,8 +68,27 @@ def spiceinit(folder):
     return path
 
 
-def run(deck, folder, expect=(), program="ngspice"):
-    """Run a deck with ngspice -b inside folder and return its figures."""
+def kit_folder(folder):
+    """Make a run folder that holds the kit's ngspice start-up file.
+
+    The start-up file finds the models and the OSDI libraries through $PDK_ROOT/$PDK, so
+    run() must be called with kit=True for decks run there.
+    """
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError(f"PDK_ROOT is not set; it must point at the folder that holds {KIT}")
+    source = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not source.is_file():
+        raise SpiceError(f"the kit's ngspice start-up file is missing under PDK_ROOT "
+                         f"({KIT}/libs.tech/ngspice/.spiceinit)")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(source, folder / ".spiceinit")
+    return folder
+
+
+def run(deck, folder, expect=(), program="ngspice", kit=False):
+    """Run a deck with ngspice -b inside folder and return its figures; kit=True sets PDK to the kit."""
     deck = Path(deck).resolve()
     folder = Path(folder).resolve()
     if not deck.is_file():
@@ -79,6 +100,8 @@ def run(deck, folder, expect=(), program="ngspice"):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    if kit:
+        env["PDK"] = KIT
     result = subprocess.run([program, "-b", str(deck)], cwd=folder, env=env,
                             stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log = result.stdout + result.stderr

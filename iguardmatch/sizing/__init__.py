@@ -1,0 +1,1 @@
+"""Sizing: kit mismatch, operating-point tables and predictions"""

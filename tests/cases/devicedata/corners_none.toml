@@ -1,0 +1,7 @@
+# No corners
+
+kind = "analog"
+
+[[spec]]
+name = "area"
+max = 600
