@@ -1,11 +1,12 @@
 Design review
 =============
 
-The project's "Design review of the architecture" lists ten findings on the
-plan of the library and the comparator. The table gives each one, the fix
-taken into the plan, and the test or run of this project that covers it. A
-finding whose part is not built yet names the part that will cover it, and
-that part stands in ``signoff/pending``.
+The project's "Design review of the architecture" lists its findings on the
+plan of the library and the comparator. The tables hold findings 1 to 23, each
+with its failing case, its severity as the review gives it, the fix taken into
+the plan, and the test or run of this project that covers it. A finding whose
+part is not built yet names the part that will cover it, and the comparator's
+rows stand as open items in ``signoff/pending`` until they are built.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +113,7 @@ that part stands in ``signoff/pending``.
      - .noise runs on the static preamplifier, and the double-tail stage's
        kT/C is added through the preamplifier gain.
      - Not built. The noise bench and its stand-in will cover it. See also
-       case 3 of the second review.
+       finding 13.
    * - 10
      - In a one-row pattern D A B B A D with shared diffusion both ends belong
        to A, so the dummies load only A's drain.
@@ -136,39 +137,245 @@ that part stands in ``signoff/pending``.
 Second review
 -------------
 
-A second reader of the plan raised three cases, found by reading and not by
-simulation. Each holds for the plan as written. None of the parts they concern
-is built yet, so no simulation could show them here, and each stands in
-``signoff/pending`` with the rule that the part must follow.
+A second reader raised findings 11 to 13 by reading the plan. Two planning
+sketches of the comparator's schematic then tested them at tt, ss_cold and
+ff_hot and at thresholds from 0.3 to 0.9 V, and every case held. Findings 14
+and 15 came from the sketches themselves. The measured figures below come
+from the review's sketches, not from runs of this project.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 40 56
+   :widths: 4 30 8 30 28
 
    * - #
-     - Case
-     - Rule for the part
-   * - 1
-     - Every bench starts its measured decision from a settled operating
-       point, so a preamplifier that does not settle within one 2 ns period
-       after a full-scale input of the other sign passes every row.
-     - The delay bench and the offset confirmation precede each measured
-       decision with a clock cycle at the opposite full-scale input, switch
-       the input at a stated setup time before CLK rises, and require the
-       correct output (row ``decision_after_full_scale`` of the
-       specification).
-   * - 2
-     - The flash slice puts thresholds from about 0.15 to 1.05 V. An NMOS
-       input pair is off at the low end and in triode at the high end, while
-       every row runs at 0.6 V.
-     - The threshold range is stated before sizing (0.3 to 0.9 V), and the
-       offset and delay benches also run at its two ends (rows
-       ``delay_threshold_range`` and ``offset_systematic_threshold_range`` of
-       the specification).
-   * - 3
-     - The noise bench injects the double-tail stage's noise at the input,
-       where the preamplifier's pole filters it, so the fitted sigma reads
-       low (about 0.41 mV against a true 0.54 mV at the case's values).
-     - The bench injects only the preamplifier's noise, in a band well above
-       the preamplifier's pole, and adds the double-tail stage's
-       input-referred sigma to the fitted sigma as a root sum of squares.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - A 1 mV decision follows one at the opposite full-scale input. When CLK
+       falls, the precharging double-tail nodes kick the preamplifier outputs
+       up by about 0.2 V, the input step adds up to 0.18 V, and the diode
+       loads stay off for more than 1 ns. Sketch point D decided wrongly in 26
+       of 30 such cases. Every row of the first plan still passed, because
+       each started from a settled input.
+     - high
+     - The delay bench precedes each measured decision with three cycles at
+       the opposite full-scale input, switched at the CLK falling edge, and
+       requires the correct output. The binding rows
+       ``decision_after_full_scale`` (at 0.3, 0.6 and 0.9 V) and
+       ``delay_threshold_range`` are added. A pulsed equaliser on the
+       preamplifier outputs made all 30 decisions right in the sketch but
+       raised the offset sigma, so the sizing study chooses the scheme.
+     - Built in part. ``iguardmatch/sizing/predict.py`` predicts the
+       small-signal settling time constant of a diode-loaded node and the
+       residue of a step after a given time, and
+       ``tests/test_sizing_crosscheck.py`` compares the time constant with an
+       ngspice step response at one point, within 20%, in ``make test``. The
+       prediction is small-signal, so it does not see the diode loads turn
+       off, which is the failure of this finding. The rest is not built. The rows ``decision_after_full_scale`` and
+       ``delay`` at seven corners come with benches part 1, and the recovery
+       target of the search, with the input switched 0.8 ns before CLK rises,
+       with sizing part 3. The delay against the switching time belongs to
+       ``make characterise``, which is not built.
+   * - 12
+     - The comparator's threshold is its input common mode, and a 3-bit slice
+       spreads seven thresholds over the input range. The first plan ran
+       every row at 0.6 V only.
+     - high
+     - The threshold range is stated as 0.3 to 0.9 V. The NMOS preamplifier
+       decides over that range in the sketch and fails at 0.15 V at ss. A
+       complementary preamplifier was tried and failed at ss and -40 C. The
+       binding rows ``delay_threshold_range`` and
+       ``offset_systematic_threshold_range`` are added.
+     - Not built. Both rows at seven corners come with benches part 1, and
+       the search of sizing part 3 confirms its point at 0.3, 0.6 and 0.9 V.
+       The offset sigma at 0.3 and 0.9 V belongs to ``make characterise``,
+       which is not built.
+   * - 13
+     - The noise bench injected the double-tail stage's kT/C at the input,
+       where the preamplifier's pole filters it away. With 0.40 mV from the
+       preamplifier and 0.37 mV from the latch stage, the bench would print
+       about 0.41 mV against a true 0.54 mV and pass the 0.5 mV row.
+     - medium
+     - Only the preamplifier's noise is injected, from a source whose band
+       lies well above the preamplifier's. The latch stage's input-referred
+       sigma is added as a root sum of squares and printed on its own.
+     - Not built. The noise bench and its stand-in with a known latch-stage
+       sigma will cover it. Neither is yet part of any open work item.
+   * - 14
+     - Sketch point D gives an offset sigma of 9.6 mV at 0.6 V and 25.8 mV at
+       0.9 V (20 samples) against the 5 mV row. The double-tail stage
+       contributes 11.4 mV behind a preamplifier gain of only about 2 at the
+       decision, and the preamplifier 4.0 mV, mostly from its small loads.
+       The equaliser of finding 11 raises the sigma to 17.1 mV. The first
+       plan estimated 4.4 mV, because it counted only the double-tail input
+       pair.
+     - high
+     - The sizing code splits the predicted offset by device group and checks
+       the split against Monte Carlo runs with mismatch in one group at a
+       time. The search weighs offset, recovery, delay, energy and kickback
+       together, at both ends of the threshold range. If 5 mV cannot be
+       reached with a static preamplifier, the architecture is changed at
+       review, never the row.
+     - Built in part. ``iguardmatch/sizing/predict.py`` predicts the offset
+       sigma of a differential pair and the ratio sigma of a current mirror
+       from the kit's mismatch coefficients, which
+       ``iguardmatch/sizing/kit.py`` reads at run time.
+       ``tests/test_sizing_crosscheck.py`` compares each with 100
+       fixed-seed mismatch samples in ngspice at one point, within 20%, in
+       ``make test``. The split over the comparator's device groups and its
+       one-group Monte Carlo runs come with sizing part 2, and the joint
+       search with sizing part 3. The rows ``offset_sigma`` and
+       ``offset_mean`` come with benches part 1. ``make mc`` is not built.
+   * - 15
+     - With INN fed through 10 kohm and 200 fF and INP stiff, INN falls 1 to
+       2.5 mV within 60 to 200 ps of CLK rising, inside the decision window,
+       so alternating 1 mV decisions fail at tt and ff. A 10 mV peak
+       kickback row does not protect a 1 mV resolution.
+     - medium
+     - ``make characterise`` measures the kick in the decision window as an
+       offset with the reference network, the datasheet states it, and the
+       sizing code predicts it.
+     - Not built. The kick prediction comes with sizing part 2.
+       ``make characterise`` and the datasheet are not built, and no open
+       work item covers them yet.
+
+Review of the revised plan
+--------------------------
+
+One reviewer read the plan after findings 11 to 15 and checked two faults
+with short schematic runs of the sketch cell tpp1 at the same three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - A full-scale step at INP turns the INN input device off and pushes its
+       gate charge into INN. With INN behind 10 kohm and 200 fF, INN peaked
+       15 to 22 mV from its source and was still 1.6 to 10 mV off, against
+       the decision, at the next CLK edge. All 18 streaming decisions were
+       wrong, while the kickback bench with DC inputs read 3 to 5 mV.
+     - high
+     - The kickback bench drives INP stiff through the streaming pattern of
+       the delay bench as well as at DC levels, with INN behind the network.
+       The sizing study holds the kick under full-scale steps to 6 mV. The
+       delay bench keeps INN stiff because it measures the decision, and the
+       datasheet states the reference impedance that 1 mV decisions after
+       full scale need.
+     - Not built. The kick prediction comes with sizing part 2 and the 6 mV
+       target with the search of sizing part 3. The kickback bench, its row
+       at seven corners and the datasheet are not built, and no open work
+       item covers them yet.
+   * - 17
+     - The bisection decided at the first evaluation after a reset, when the
+       preamplifier had never been equalised or kicked. In tpp1 at tt the
+       sigma was 16.8 mV at the first evaluation and 20.3 mV at the second
+       (12 samples, up to 8.1 mV apart in one sample), so the sigma row read
+       about 17% low. The ramp (streaming) and the bisection (first
+       evaluation) could also disagree about the interval.
+     - high
+     - Each bisection step and each confirmation runs two cycles and takes
+       the second decision.
+     - Not built. The offset bench and its stand-in with memory come with
+       benches part 1.
+   * - 18
+     - The CI estimate of 30 s for an extracted offset run was timed on a
+       plain double-tail. The sketch cell takes 11.4 s for 13 steps on the
+       schematic (0.48 s a ns), so 61 runs would take about 5,800 s and CI
+       about 67 minutes on 2 cores.
+     - high
+     - The CI table is recounted from the measured rate, with a coarser time
+       step checked against a fine one, a 10 mV ramp and 7 bisection steps
+       (78 uV). Both assumptions are measured at the first run and the table
+       is corrected.
+     - ``make test`` prints the time of each stage, and every landing
+       records the CI stage times. The comparator's offset runs are not
+       built, so no time of theirs is recorded yet. The first run of benches
+       part 1 will give the measured rate.
+   * - 19
+     - The ramp spanned +-20 mV, but 6 of 12 samples of tpp1 and 6 of 20 in
+       the sketch lay beyond it. No sigma could then be computed, nor the
+       per-group cross-checks or the best figure of an unmet row.
+     - medium
+     - The ramp spans +-60 mV.
+     - Not built. The offset stand-in with a set offset beyond the span,
+       which must print no offset, comes with benches part 1.
+
+Third and fourth sketches
+-------------------------
+
+The third sketch (t3) searched the topology on the schematic, and the fourth
+measured the preamplifier alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The sizing budget took an offset sigma of 2.4 mV as reachable by
+       sizing. The search of t3 reached 5.4 mV at best, at 148 fJ and 365 ps
+       at ss_cold, and put the topology's floor at 6 to 8 mV within the
+       120 fJ aim, because the diode loads hold the preamplifier gain near 2
+       to 3.
+     - high
+     - The input stage is reopened. A study of the input stage alone (kick
+       and offset against gate area for NMOS and PMOS pairs, a degenerated
+       pair with split tails, a complementary pair) chooses the stage that
+       the search starts from. The search may change the topology within the
+       architecture's ports and rows.
+     - Not built. Sizing part 2 (the comparator schematic, the offset split
+       and the kick prediction) and sizing part 3 (the search) will cover
+       it, and then the ``offset_sigma`` and ``kickback`` rows.
+   * - 21
+     - A complementary input pair looked like a cure for the kick of finding
+       16, on the premise that an NMOS and a PMOS pair kick with opposite
+       signs. Measured on the same inputs, their kicks add (8.6 and -10.5 mV
+       together against about 5 mV each at ff and 0.6 V), because both
+       common-source nodes follow INP. The PMOS half's outputs (0.24 to
+       0.50 V) also cannot drive the NMOS double-tail input.
+     - medium
+     - The complementary pair is dropped as a kickback remedy. The study
+       starts from the measured laws (kick in proportion to gate area, and a
+       product of kick and offset variance near 100 mV\ :sup:`3` for NMOS)
+       and from the split-tail stage with a current-limited coupling device
+       (kick of 1.8 to 3.3 mV, flat over corners).
+     - Not built. The kick prediction of sizing part 2, compared with one
+       transient, will cover it.
+   * - 22
+     - The plan referred the latch stage's offset to the input through the
+       preamplifier gain, so more gain would shrink it. With the split-tail
+       preamplifier the gain at the decision rose to 3.0, yet the latch stage
+       alone still gave 4.45 mV (t3 gave 4.42 mV at a gain of 3.4). The whole
+       comparator reached 6.3 to 6.7 mV against 5 mV.
+     - high
+     - The sizing study treats the latch stage's own offset as a separate
+       lever, through its cross-coupled pair, its reset devices, and how far
+       the first-stage nodes fall before the latch fires. The offset split is
+       measured at the decision and is not assumed to scale with the gain.
+     - Not built. The offset split of sizing part 2, checked against
+       one-group Monte Carlo runs, will cover it.
+   * - 23
+     - At a 0.9 V threshold the input pair runs near triode, so the swings
+       of the equaliser and the latch reach INN. The comparator kicked 12 to
+       13 mV under full-scale steps with a preamplifier that kicks 6 mV
+       alone.
+     - medium
+     - The kick prediction covers the whole comparator at both ends of the
+       threshold range. The stretch row ``kickback_threshold_range``
+       measures the kick at 0.3 and 0.9 V at tt, ss_cold and ff_hot in CI,
+       and the search confirms it before layout.
+     - Not built. The kick prediction of sizing part 2 and the confirmation
+       runs of sizing part 3 at 0.3, 0.6 and 0.9 V will cover it. The row
+       ``kickback_threshold_range`` stands in ``signoff/pending``.

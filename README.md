@@ -14,6 +14,14 @@ optional cascode row). The comparator is not built yet, and each of its rows
 stands in `signoff/pending`. The user guide's page Primitives describes every
 generator and its parameters.
 
+The sizing code of the comparator has begun. It reads the kit's mismatch
+coefficients at run time, sweeps sg13_lv_nmos and sg13_lv_pmos into
+operating-point tables at every corner of the specification, and holds four
+predictions (offset sigma of a pair, ratio sigma of a mirror, regeneration
+time constant of a latch, settling time constant of a diode-loaded node), each
+compared with ngspice at one point. The user guide's page Sizing gives the
+formulas and the comparisons.
+
 ## Set-up
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (the folder that holds
@@ -26,8 +34,9 @@ the specification with the locked one. Only a run whose last line is
 the pending list, which is not a sign-off.
 
     pip install -e ".[test]"
-    make          # every layout, netlist and testbench from source, into build/
-    make test     # unit tests, geometry test, then signoff run on every configuration
+    make             # operating-point tables, every layout, netlist and testbench, into build/
+    make test        # unit tests, geometry test, then signoff run on every configuration
+    make crosscheck  # the kit's mismatch coefficients and the four sizing cross-checks
 
 `make test` is the test command, and `.ci/run` calls it after it installs the
 packages. It prints `signoff/pending` at the end.
