@@ -12,8 +12,8 @@ import jinja2
 
 from .. import netlist, spicerun
 from . import corners
+from .kit import DEVICES
 
-DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 TEMPLATE = "devicedata.sp.j2"
 LENGTHS_UM = (0.13, 0.2, 0.3, 0.5, 1.0)
 WIDTH_UM = 1.0

@@ -8,7 +8,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from ..spicerun import KIT
+
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 MODELS = Path("libs.tech") / "ngspice" / "models"
 PARAMETER_FILE = "sg13g2_moslv_mismatch.lib"
