@@ -379,3 +379,48 @@ measured the preamplifier alone.
      - Not built. The kick prediction of sizing part 2 and the confirmation
        runs of sizing part 3 at 0.3, 0.6 and 0.9 V will cover it. The row
        ``kickback_threshold_range`` stands in ``signoff/pending``.
+
+Open points of the first landing
+--------------------------------
+
+The first landing of the primitives named three weaknesses of the geometry
+test, found by reasoning and not written as cases. A random draw of layout
+mutations on the four first sign-off cells found a fourth: with one source
+strip of igm_fingers_p deleted, the test found 4 devices where the design has
+2 and still passed. LVS caught that mutation. Each point now has a case in
+``tests/test_declared.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Weakness
+     - Change
+     - Case and outcome
+   * - The test did not compare the devices it found with those the design
+       declares.
+     - With ``--designs``, every cell's devices are compared with the
+       schematic devices that its generator writes from the parameters:
+       count, type, nets, fingers, summed width and gate length.
+     - igm_fingers_p without the Metal1 strip of its first source fails with
+       "found 4 devices where the design declares 2". Each sign-off cell
+       passes with its declaration.
+   * - A dummy is known only by a gate on the body rail, so a dummy tied
+       gate to source counts as a device.
+     - The test does not take such a gate as a dummy. It fails, because the
+       design declares no device with its gate on its own diffusion, and the
+       message names the gate's net as that of a dummy tied to it instead of
+       the rail.
+     - igm_fingers_n with its left dummy tied to S fails with that message
+       and on its end dummy. A dummy between two units tied to S on both
+       sides fails as a missing declared dummy and a gate on S.
+   * - No case put an NMOS inside an n-well ring.
+     - A gate whose diffusion does not fit its well (n+ inside NWell, p+
+       outside it) is reported with its place.
+     - An NMOS array inside the n-well ring fails on each gate (n+ diffusion
+       inside NWell). With the well under the band only, each NMOS gate
+       fails as outside every closed substrate ring.
+   * - The ring is checked for closure in diffusion only.
+     - None. The tap diffusion is the guard ring, and its Metal1 only lowers
+       its resistance.
+     - The existing ring cases (a one-grid gap in the tap fails).

@@ -1,6 +1,7 @@
 """Geometry test of drawn primitives"""
 
 import argparse
+import itertools
 import math
 import sys
 from dataclasses import dataclass, field
@@ -27,6 +28,44 @@ class GdsError(RuntimeError):
     """A GDS that cannot be read as a cell."""
 
 
+# Kit models of the declared devices
+MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+
+# Unlabelled internal nets are matched to the declared ones by trying every
+# assignment, so a cell may hold only a few of them
+INTERNAL_NETS = 6
+
+
+class DeclarationError(ValueError):
+    """A declared device list that cannot be read."""
+
+
+@dataclass(frozen=True)
+class Declaration:
+    """The devices a design declares (its generator's schematic entries) and its ports."""
+
+    devices: tuple
+    ports: tuple
+
+
+@dataclass
+class Tally:
+    """Fingers, summed finger width and gate lengths of one device."""
+
+    fingers: int = 0
+    width: int = 0
+    lengths: set = field(default_factory=set)
+
+    def add(self, fingers, width, length):
+        self.fingers += fingers
+        self.width += fingers * width
+        self.lengths.add(length)
+
+    def same(self, other):
+        return (self.fingers, self.width, self.lengths) == (other.fingers, other.width,
+                                                            other.lengths)
+
+
 @dataclass
 class Gate:
     kind: str               # "n" or "p"
@@ -35,6 +74,8 @@ class Gate:
     diffusions: tuple
     row: int = -1
     dummy: bool = False
+    w: int = 0              # finger width and gate length in nm
+    l: int = 0
 
     @property
     def centre(self):
@@ -50,6 +91,7 @@ class Report:
     centroids: dict = field(default_factory=dict)   # device key -> (x, y) in nm
     groups: dict = field(default_factory=dict)      # group name -> device keys
     dummy_centroid: tuple = None
+    declared: int = None                            # devices the design declares
     failures: list = field(default_factory=list)
 
     def fail(self, message):
@@ -140,7 +182,9 @@ def extract(layout, top):
                 if ref.device().id() == device.id() and ref.terminal_id() == 1:
                     for region in l2n.shapes_of_terminal(ref).values():
                         box += region.bbox()
-            found.append(Gate(kind, box, net_name(g), (net_name(s), net_name(d))))
+            found.append(Gate(kind, box, net_name(g), (net_name(s), net_name(d)),
+                              w=round(device.parameter("W") * 1000),
+                              l=round(device.parameter("L") * 1000)))
 
     # Flat copies, so that they outlive the extraction
     taps, tap_nets = {}, {}
@@ -155,7 +199,137 @@ def extract(layout, top):
     pieces = kdb.Region()
     for polygon in activ.merged().each():
         pieces.insert(polygon)
-    return found, pieces, taps, tap_nets
+
+    # Gates whose diffusion does not fit their well form no device
+    misfits = []
+    for what, region in (("n+ diffusion inside NWell", (gates & nwell) - psd),
+                         ("p+ diffusion outside NWell", (gates & psd) - nwell)):
+        for polygon in region.merged().each():
+            misfits.append((what, polygon.bbox()))
+    return found, pieces, taps, tap_nets, misfits
+
+
+def device_key(kind, gate, first, second):
+    return kind, gate, tuple(sorted((first, second)))
+
+
+def on_rail(key, rails):
+    """A device whose gate and diffusions are all its rail, which LVS drops."""
+    kind, gate, (first, second) = key
+    return gate == first == second and gate in rails[kind]
+
+
+def declared_tallies(declaration, rails):
+    """Tallies of the declared devices, keyed like the found ones."""
+    tallies = {}
+    for n, entry in enumerate(declaration.devices, start=1):
+        if not isinstance(entry, dict):
+            raise DeclarationError(f"declared device {n} is not a table of fields")
+        missing = [f for f in ("d", "g", "s", "model", "w", "l", "m") if f not in entry]
+        if missing:
+            raise DeclarationError(f"declared device {entry.get('name', n)} has no "
+                                   f"{', '.join(missing)}")
+        name = entry.get("name", n)
+        if entry["model"] not in MODELS:
+            raise DeclarationError(f"declared device {name} has the unknown model "
+                                   f"{entry['model']!r}; known: {', '.join(MODELS)}")
+        for size in ("w", "l", "m"):
+            value = entry[size]
+            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                raise DeclarationError(f"declared device {name} has {size} = {value!r}, "
+                                       "not a whole number of at least 1")
+        nets = [entry[t] for t in ("d", "g", "s")]
+        if not all(isinstance(net, str) and net for net in nets):
+            raise DeclarationError(f"declared device {name} has a net that is not a name: "
+                                   f"{nets!r}")
+        key = device_key(MODELS[entry["model"]], entry["g"], entry["d"], entry["s"])
+        if not on_rail(key, rails):
+            tallies.setdefault(key, Tally()).add(entry["m"], entry["w"], entry["l"])
+    return tallies
+
+
+def found_tallies(gates, rails):
+    tallies = {}
+    for g in gates:
+        key = device_key(g.kind, g.gate, *g.diffusions)
+        if not on_rail(key, rails):
+            tallies.setdefault(key, Tally()).add(1, g.w, g.l)
+    return tallies
+
+
+def rename(key, names):
+    kind, gate, diffusions = key
+    return device_key(kind, names.get(gate, gate), *(names.get(d, d) for d in diffusions))
+
+
+def unmatched(declared, found):
+    """Keys of either side that the other lacks or holds with other sizes."""
+    return sum(1 for key in set(declared) | set(found)
+               if key not in declared or key not in found or not declared[key].same(found[key]))
+
+
+def nets_of(tallies):
+    return {net for key in tallies for net in (key[1], *key[2])}
+
+
+def match_internal_nets(declared, found, ports):
+    """Names of the found unlabelled nets for the declared internal nets, chosen so
+    that the fewest devices differ."""
+    internal = sorted(nets_of(declared) - set(ports))
+    unlabelled = sorted(net for net in nets_of(found) if net.startswith("$"))
+    if not internal or not unlabelled:
+        return {}
+    if max(len(internal), len(unlabelled)) > INTERNAL_NETS:
+        raise DeclarationError(f"{len(internal)} declared internal nets and {len(unlabelled)} "
+                               f"unlabelled nets are more than the {INTERNAL_NETS} that can "
+                               "be matched")
+    slots = unlabelled + [None] * max(0, len(internal) - len(unlabelled))
+    best, best_score = {}, None
+    for choice in itertools.permutations(slots, len(internal)):
+        names = {found_net: net for net, found_net in zip(internal, choice) if found_net}
+        renamed = {rename(key, names): tally for key, tally in found.items()}
+        score = unmatched(declared, renamed)
+        if best_score is None or score < best_score:
+            best, best_score = names, score
+    return best
+
+
+def tally_text(tally):
+    lengths = "/".join(f"{l * 1e-3:.3f}" for l in sorted(tally.lengths))
+    return (f"{tally.fingers} finger(s), {tally.width * 1e-3:.3f} um wide in all, "
+            f"L = {lengths} um")
+
+
+def check_declared(report, declaration, rails):
+    """Compare the devices found with those the design declares."""
+    try:
+        declared = declared_tallies(declaration, rails)
+        found = found_tallies(report.gates, rails)
+        names = match_internal_nets(declared, found, declaration.ports)
+    except DeclarationError as err:
+        report.fail(f"declared devices cannot be compared: {err}")
+        return
+    found = {rename(key, names): tally for key, tally in found.items()}
+    report.declared = len(declared)
+
+    if len(found) != len(declared):
+        report.fail(f"found {len(found)} devices where the design declares {len(declared)}")
+    for key in sorted(set(declared) | set(found)):
+        if key not in found:
+            report.fail(f"declared {device_name(key)} ({tally_text(declared[key])}) is not "
+                        "in the layout")
+        elif key not in declared:
+            message = (f"found {device_name(key)} ({tally_text(found[key])}), which the "
+                       "design does not declare")
+            kind, gate, diffusions = key
+            if gate in diffusions and gate not in rails[kind]:
+                rail = " or ".join(sorted(rails[kind]))
+                message += (f"; its gate is on its own diffusion net {gate}, as a dummy tied "
+                            f"to {gate} instead of the body rail {rail} would be")
+            report.fail(message)
+        elif not declared[key].same(found[key]):
+            report.fail(f"{device_name(key)}: found {tally_text(found[key])}, declared "
+                        f"{tally_text(declared[key])}")
 
 
 def closed_rings(region):
@@ -274,19 +448,28 @@ def check_centroid(report, mode="all"):
                     f"{CENTROID_TOLERANCE} nm")
 
 
-def check(path, guarded=False, dummies=False, centroid=False):
+def check(path, guarded=False, dummies=False, centroid=False, declared=None):
     layout, top = read(path)
     report = Report(top.name)
-    gates, activ, taps, tap_nets = extract(layout, top)
+    gates, activ, taps, tap_nets, misfits = extract(layout, top)
     report.gates = gates
+    for what, box in misfits:
+        x, y = box.center().x, box.center().y
+        report.fail(f"gate at ({x * 1e-3:.3f}, {y * 1e-3:.3f}) um is {what}, so it forms "
+                    "no NMOS or PMOS")
     if not gates:
-        report.fail("no MOS gate (GatPoly over Activ) found")
+        if not misfits:
+            report.fail("no MOS gate (GatPoly over Activ) found")
         return report
 
     # Rails: the tap nets, or the supply labels where there is no tap
     rails = {kind: tap_nets[kind] or {("VSS" if kind == "n" else "VDD")} for kind in ("n", "p")}
     for g in gates:
         g.dummy = g.gate in rails[g.kind]
+
+    # Devices against the design's own list
+    if declared is not None:
+        check_declared(report, declared, rails)
 
     # Rows: gates on one piece of Activ, in order along it
     pieces = list(activ.each())
@@ -352,8 +535,9 @@ def summary(report):
     devices = report.devices
     n_dummy = sum(1 for g in report.gates if g.dummy)
     state = "FAIL" if report.failures else "PASS"
-    lines.append(f"{state} {report.cell}: {len(report.gates)} gates, {len(devices)} devices, "
-                 f"{n_dummy} dummies, {len(report.rows)} rows, "
+    declared = "" if report.declared is None else f" ({report.declared} declared)"
+    lines.append(f"{state} {report.cell}: {len(report.gates)} gates, {len(devices)} devices"
+                 f"{declared}, {n_dummy} dummies, {len(report.rows)} rows, "
                  f"rings n={report.rings.get('n', 0)} p={report.rings.get('p', 0)}")
     grouped = {key for keys in report.groups.values() for key in keys}
     alone = [key for key in report.centroids if key not in grouped]
@@ -370,15 +554,45 @@ def summary(report):
     return "\n".join(lines)
 
 
-def check_and_print(path, guarded, dummies, centroid=False):
+def check_and_print(path, **options):
     """Check one GDS, print the outcome and return 1 if it failed."""
     try:
-        report = check(path, guarded=guarded, dummies=dummies, centroid=centroid)
+        report = check(path, **options)
     except GdsError as err:
         print(f"FAIL {err}", flush=True)
         return 1
     print(summary(report), flush=True)
     return int(bool(report.failures))
+
+
+def design_jobs(path, names, gds_dir):
+    """Checks of the design file's cells, or of those named; returns the jobs and the
+    count of failures found on the way."""
+    from .layout import cells
+    try:
+        designs = cells.load(path)
+    except (OSError, ValueError) as err:
+        print(f"FAIL {path}: {err}", flush=True)
+        return [], 1
+    failed = 0
+    known = {d.name for d in designs}
+    for name in names:
+        if name not in known:
+            print(f"FAIL {name}: {path} has no design entry for this cell", flush=True)
+            failed += 1
+    jobs = []
+    for d in designs:
+        if names and d.name not in names:
+            continue
+        if d.devices is None:
+            print(f"FAIL {d.name}: the design declares no devices to compare with", flush=True)
+            failed += 1
+            continue
+        declared = Declaration(tuple(d.devices), tuple(d.layout.ports))
+        jobs.append((Path(gds_dir) / f"{d.name}.gds",
+                     dict(guarded=d.guarded, dummies=d.dummies, centroid=d.centroid,
+                          declared=declared)))
+    return jobs, failed
 
 
 def main(argv=None):
@@ -394,29 +608,28 @@ def main(argv=None):
                        help="the devices must form one common-centroid group")
     modes.add_argument("--centroid-by-gate", action="store_true",
                        help="the devices on each gate net must form a common-centroid group")
-    parser.add_argument("--designs", help="check every cell of this design file")
+    parser.add_argument("--designs", help="check the cells of this design file against "
+                        "their declared devices")
+    parser.add_argument("--cell", action="append", default=[],
+                        help="with --designs, check only this cell (may be repeated)")
     parser.add_argument("--gds-dir", default="build/gds")
     args = parser.parse_args(argv)
     if not args.gds and not args.designs:
         parser.error("give GDS files or --designs")
+    if args.cell and not args.designs:
+        parser.error("--cell goes with --designs")
 
     # Cells of a design file carry their own expectations
     centroid = "gate" if args.centroid_by_gate else args.centroid
-    jobs = [(path, args.guarded, args.dummies, centroid) for path in args.gds]
+    jobs = [(path, dict(guarded=args.guarded, dummies=args.dummies, centroid=centroid))
+            for path in args.gds]
     failed = 0
     if args.designs:
-        from .layout import cells
-        try:
-            designs = cells.load(args.designs)
-        except (OSError, ValueError) as err:
-            print(f"FAIL {args.designs}: {err}")
-            designs = []
-            failed += 1
-        jobs += [(Path(args.gds_dir) / f"{d.name}.gds", d.guarded, d.dummies, d.centroid)
-                 for d in designs]
+        more, failed = design_jobs(args.designs, args.cell, args.gds_dir)
+        jobs += more
 
-    for job in jobs:
-        failed += check_and_print(*job)
+    for path, options in jobs:
+        failed += check_and_print(path, **options)
     print("geometry test: " + ("FAIL" if failed else "PASS"))
     return 1 if failed else 0
 

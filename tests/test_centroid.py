@@ -80,6 +80,14 @@ def draw_row(cell, gate_nets, diffusion_nets, y=0, shifts=None, hidden=()):
     return cell
 
 
+def declare(*rows):
+    """Schematic entries of hand-drawn rows, given as (gate nets, diffusion nets)."""
+    return [dict(name=f"XM{n}", d=diffusions[k + 1], g=gate, s=diffusions[k], b="VSS",
+                 model="sg13_lv_nmos", w=WIDTH, l=LENGTH, m=1)
+            for n, (gates, diffusions) in enumerate(rows)
+            for k, gate in enumerate(gates)]
+
+
 def one_row(name, gate_nets, diffusion_nets, shifts=None):
     return draw_row(Cell(name), gate_nets, diffusion_nets, shifts=shifts)
 
@@ -200,7 +208,9 @@ def test_design_attribute_sets_the_check(draw, monkeypatch, capsys):
 
     def designs(centroid):
         return [cells.Design(c.name, "test", c, "", guarded=False, dummies=False,
-                             centroid=centroid) for c in (good, bad)]
+                             centroid=centroid,
+                             devices=declare((PAIR_GATES, PAIR_DIFFUSIONS)))
+                for c in (good, bad)]
 
     monkeypatch.setattr(cells, "load", lambda path: designs(False))
     assert geomtest.main(["--designs", "any.toml", "--gds-dir", str(folder)]) == 0
@@ -360,8 +370,10 @@ def test_design_attribute_selects_gate_mode(draw, monkeypatch, capsys):
     draw(bad)
 
     def designs(centroid):
+        rows = ((LOWER_GATES, LOWER_DIFFUSIONS), (UPPER_GATES, UPPER_DIFFUSIONS))
         return [cells.Design(c.name, "test", c, "", guarded=False, dummies=True,
-                             centroid=centroid) for c in (good, bad)]
+                             centroid=centroid, devices=declare(*rows))
+                for c in (good, bad)]
 
     for centroid, status in ((False, 0), ("gate", 1), (True, 1), ("gates", 1)):
         monkeypatch.setattr(cells, "load", lambda path: designs(centroid))

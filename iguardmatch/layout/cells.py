@@ -41,6 +41,7 @@ class Design:
     guarded: bool       # every MOS must sit inside a closed ring of its tap type
     dummies: bool       # every row must end in a dummy at both ends
     centroid: object = False    # True: one common-centroid group; "gate": a group a gate net
+    devices: list = None        # the schematic's device entries, which the layout must hold
 
 
 def finger_params(name, entry, tap):
@@ -53,11 +54,12 @@ def finger_params(name, entry, tap):
 def fingers_design(entry, source):
     params = finger_params(entry["name"], entry, tap=True)
     layout = ArrayLayout(params).cell
+    devices = schematic_devices(params)
     netlist = render("devices.spice.j2", name=params.name, ports=layout.ports,
-                     devices=schematic_devices(params), source=source,
+                     devices=devices, source=source,
                      description=f"{params.model} finger array")
     return Design(params.name, "fingers", layout, netlist, guarded=False,
-                  dummies=params.dummies > 0)
+                  dummies=params.dummies > 0, devices=devices)
 
 
 def guard(name, inner, rail_columns, kind, entry):
@@ -95,10 +97,12 @@ def ring_design(entry, source):
         raise GeometryError(f"{name}: a {kind} ring guards {want}-type devices, not {inner.kind}")
     array = ArrayLayout(inner)
     cell = guard(name, array.cell, array.rail_columns, kind, entry)
+    devices = schematic_devices(inner)
     netlist = render("devices.spice.j2", name=name, ports=cell.ports,
-                     devices=schematic_devices(inner), source=source,
+                     devices=devices, source=source,
                      description=f"{inner.model} finger array inside a {kind} ring")
-    return Design(name, "ring", cell, netlist, guarded=True, dummies=inner.dummies > 0)
+    return Design(name, "ring", cell, netlist, guarded=True, dummies=inner.dummies > 0,
+                  devices=devices)
 
 
 def row_params(entry, cls, **extra):
@@ -124,7 +128,7 @@ def ringed_design(entry, generator, params, layout, devices, source, what, centr
     netlist = render("devices.spice.j2", name=name, ports=cell.ports, devices=devices,
                      source=source, description=f"{params.model} {what} inside a {kind} ring")
     return Design(name, generator, cell, netlist, guarded=True, dummies=True,
-                  centroid=centroid)
+                  centroid=centroid, devices=devices)
 
 
 def pair_design(entry, source):
@@ -154,13 +158,25 @@ def load(path):
         raise GeometryError(f"design file {path} is missing")
     except tomllib.TOMLDecodeError as err:
         raise GeometryError(f"design file {path} is not TOML: {err}")
+    entries = data.get("cell", [])
+    if not isinstance(entries, list) or not all(isinstance(e, dict) for e in entries):
+        raise GeometryError(f"{path.name}: cell must be a list of [[cell]] tables")
     designs = []
-    for entry in data.get("cell", []):
+    for n, entry in enumerate(entries, start=1):
+        name = entry.get("name")
+        if not isinstance(name, str) or not name:
+            raise GeometryError(f"{path.name}: cell entry {n} has no name")
         generator = entry.get("generator")
         if generator not in GENERATORS:
-            raise GeometryError(f"{path.name}: cell {entry.get('name')} names an unknown "
+            raise GeometryError(f"{path.name}: cell {name} names an unknown "
                                 f"generator {generator!r}")
-        designs.append(GENERATORS[generator](entry, path.as_posix()))
+        try:
+            designs.append(GENERATORS[generator](entry, path.as_posix()))
+        except KeyError as err:
+            raise GeometryError(f"{path.name}: cell {name} has no {err.args[0]}")
+        except (TypeError, AttributeError) as err:
+            raise GeometryError(f"{path.name}: cell {name} has a value of the wrong kind "
+                                f"({err})")
     if not designs:
         raise GeometryError(f"design file {path} lists no cells")
     return designs

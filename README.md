@@ -109,6 +109,16 @@ theirs, or when the cell yields fewer than two devices. A common-centroid
 mirror is checked for each gate net, so the reference and output devices on
 one gate must share a centroid.
 
+With `--designs`, each cell's devices are also compared with those that its
+generator writes into the schematic netlist: their count, type, gate net,
+diffusion nets, fingers, summed finger width and gate length. Internal nets
+without a label are matched to the declared ones by trying every assignment
+(at most six such nets a cell). A gate shorted to the rail on all three
+terminals is left out on both sides, because LVS drops it. The test also fails
+on a gate whose diffusion does not fit its well (n+ inside NWell, or p+
+outside it), on a design entry that is missing or cannot be read, and on a cell
+named with `--cell` that the design file does not hold.
+
 ## Benches
 
 `make benches` renders the testbench decks from templates/ into

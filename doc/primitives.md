@@ -385,4 +385,26 @@ it fails on a dummy that belongs to no row, a row that lacks a dummy at either
 end, and a device that lies outside a closed ring of its own tap type where
 the design guards it.
 
+The devices found must be those that the design declares. The declaration is
+the list of schematic devices that the generator writes from the parameters,
+so a drawing fault cannot change it. For each device (type, gate net and
+diffusion nets) the count of fingers, the summed finger width and the gate
+length must agree exactly. A dummy whose gate, source and drain all lie on the
+rail is left out on both sides, as LVS leaves it out. A dummy whose gate is
+tied to its own source is reported as such: the design never declares one,
+so the cell fails with a message that names the net. A gate of n+ diffusion
+inside NWell, or of p+ diffusion outside it, forms no device, and the test
+names its place.
+
+| Case | Outcome |
+|---|---|
+| igm_fingers_p with the Metal1 strip of its first source removed | fails: 4 devices found where the design declares 2 |
+| igm_fingers_n with its left dummy gate tied to S instead of VSS | fails: the gate on S over (S, VSS) is named as a dummy tied to S, and the end-dummy check fails too |
+| an NMOS array inside the n-well ring, whose well covers the array | fails: each gate is n+ diffusion inside NWell |
+| an NMOS array inside an n+ tap ring whose well lies under the band only | fails: each NMOS gate lies outside every closed substrate ring |
+| a design entry without its kind, with a width that is not a number, without a name, or not a table | fails with the cell and the cause |
+| a cell named with `--cell` that the design file does not hold | fails: no design entry for the cell |
+
+These cases are in tests/test_declared.py.
+
     python -m iguardmatch.geomtest --designs designs/primitives.toml
