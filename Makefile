@@ -4,9 +4,9 @@ PYTHON ?= python3
 DESIGNS := designs/primitives.toml
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all devicedata crosscheck layout netlists benches geomtest unit signoff test pending sidebyside clean
+.PHONY: all devicedata crosscheck layout netlists comparator benches geomtest unit signoff test pending sidebyside clean
 
-all: devicedata layout benches
+all: devicedata layout comparator benches
 
 # Sweep the kit's 1.2 V devices at every corner into operating-point tables
 devicedata:
@@ -23,6 +23,10 @@ layout:
 
 netlists:
 	$(PYTHON) -m iguardmatch build --designs $(DESIGNS) --netlists-only
+
+# Write the comparator's schematic netlist
+comparator:
+	$(PYTHON) -m iguardmatch.comparator --design designs/comparator.toml --out build/netlist
 
 # Write the testbench decks
 benches:
@@ -48,7 +52,7 @@ pending:
 
 # The test command: each stage prints its time
 test:
-	@set -e; for stage in devicedata layout benches unit geomtest signoff pending; do \
+	@set -e; for stage in devicedata layout comparator benches unit geomtest signoff pending; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory PYTHON="$(PYTHON)" $$stage; \
 	  echo "== stage $$stage: $$(( $$(date +%s) - start )) s"; \

@@ -17,7 +17,9 @@ BISECTIONS = 40
 DIODE_ITERATIONS = 20
 
 # Agreement asked of each prediction, as a fraction of the simulated figure
-TOLERANCES = {"pair_offset": 0.20, "mirror_ratio": 0.20, "regeneration": 0.30, "settling": 0.20}
+TOLERANCES = {"pair_offset": 0.20, "mirror_ratio": 0.20, "regeneration": 0.30, "settling": 0.20,
+              "kickback": 0.30, "offset_split": 0.30, "recovery": 0.30, "delay": 0.20,
+              "energy": 0.15}
 
 
 class CrossCheckError(RuntimeError):
