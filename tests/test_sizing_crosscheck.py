@@ -52,8 +52,11 @@ def predictions(lookup, corner, swapped=False):
 
 
 # Agreement at the committed points
+# The comparator's checks have tolerances here too, and their own test files
+DEVICE_CHECKS = ("pair_offset", "mirror_ratio", "regeneration", "settling")
 
-@pytest.mark.parametrize("name", list(crosscheck.TOLERANCES))
+
+@pytest.mark.parametrize("name", DEVICE_CHECKS)
 def test_prediction_agrees_with_simulation(lookup, corner, simulated, name):
     result = Comparison(name, predictions(lookup, corner)[name], simulated[name], "")
     print(f"{name}: prediction {result.prediction:.4g}, simulation {result.simulation:.4g}, "
@@ -61,14 +64,14 @@ def test_prediction_agrees_with_simulation(lookup, corner, simulated, name):
     assert result.agrees
 
 
-@pytest.mark.parametrize("name", list(crosscheck.TOLERANCES))
+@pytest.mark.parametrize("name", DEVICE_CHECKS)
 def test_the_other_device_data_fails_the_comparison(lookup, corner, simulated, name):
     result = Comparison(name, predictions(lookup, corner, swapped=True)[name], simulated[name], "")
     print(f"{name} with the other device's data: ratio {result.ratio:.3f}")
     assert not result.agrees
 
 
-@pytest.mark.parametrize("name", list(crosscheck.TOLERANCES))
+@pytest.mark.parametrize("name", DEVICE_CHECKS)
 @pytest.mark.parametrize("factor", [2, 0.5])
 def test_a_factor_of_two_fails_the_comparison(lookup, corner, simulated, name, factor):
     result = Comparison(name, factor * predictions(lookup, corner)[name], simulated[name], "")
