@@ -4,7 +4,7 @@ PYTHON ?= python3
 DESIGNS := designs/primitives.toml
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all devicedata crosscheck layout netlists comparator benches geomtest unit signoff test pending sidebyside clean
+.PHONY: all devicedata crosscheck comparatorchecks startpoint layout netlists comparator benches geomtest unit signoff test pending sidebyside clean
 
 all: devicedata layout comparator benches
 
@@ -16,6 +16,17 @@ devicedata:
 crosscheck: devicedata
 	$(PYTHON) -m iguardmatch.sizing.kit
 	$(PYTHON) -m iguardmatch.sizing.crosscheck --tables build/devicedata --out build/crosscheck
+
+# The comparator's predictions against ngspice: kickback, offset split, recovery, delay, energy
+comparatorchecks: devicedata
+	$(PYTHON) -m iguardmatch.sizing.kickback --tables build/devicedata --out build/crosscheck/kickback
+	$(PYTHON) -m iguardmatch.sizing.offset_split --check --out build/crosscheck/offset_split
+	$(PYTHON) -m iguardmatch.sizing.dynamics --tables build/devicedata --out build/crosscheck/dynamics
+	$(PYTHON) -m iguardmatch.sizing.energy --tables build/devicedata --out build/crosscheck/energy
+
+# Figures of the sizing search's starting point for both input stages; not part of test
+startpoint:
+	$(PYTHON) -m iguardmatch.sizing.startpoint --out build/startpoint
 
 # Write every netlist and layout from source
 layout:

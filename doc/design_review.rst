@@ -24,8 +24,12 @@ rows stand as open items in ``signoff/pending`` until they are built.
      - high
      - A static NMOS preamplifier with diode loads, biased from IBIAS, in front
        of the double-tail stage. Kickback is budgeted by the sizing code.
-     - Not built. The comparator's kickback row at seven corners and the
-       sizing code's kickback prediction will cover it.
+     - Partly built. The sizing code's kickback prediction agrees with the
+       kickback deck within 30% at ff_hot at 0.3, 0.6 and 0.9 V for both
+       input stages (``tests/test_sizing_kickback.py``). The starting point
+       kicks 8.0 to 14.9 mV (split-tail) and 8.5 to 10.1 mV (plain) at
+       ff_hot. The kickback row at seven corners comes with its signoff
+       bench.
    * - 2
      - With capacitance-only extraction the DC pair and mirror benches equal
        the schematic, so the primitive rows would read 0 for any layout, and
@@ -97,8 +101,11 @@ rows stand as open items in ``signoff/pending`` until they are built.
      - medium
      - The sizing code predicts the figure that the bench measures. Schematic
        target of 120 fJ at ff_hot.
-     - Not built. The comparator's energy row and the sizing code's energy
-       prediction will cover it.
+     - Partly built. The energy prediction counts the supply, the bias, the
+       clock pin and the cell's own clock inverter, and agrees with a
+       simulated cycle at ff_hot within 15% (189.1 against 184.5 fJ,
+       ``tests/test_sizing_energy.py``). The energy row comes with its
+       signoff bench.
    * - 8
      - With a +-100 mV alternating input the kickback bench measured the
        stimulus, because the input network never settles within a period.
@@ -225,8 +232,9 @@ from the review's sketches, not from runs of this project.
        ``tests/test_sizing_crosscheck.py`` compares each with 100
        fixed-seed mismatch samples in ngspice at one point, within 20%, in
        ``make test``. The split over the comparator's device groups and its
-       one-group Monte Carlo runs come with sizing part 2, and the joint
-       search with sizing part 3. The rows ``offset_sigma`` and
+       one-group Monte Carlo runs are in ``tests/test_offset_split.py``
+       (the two groups over a fifth of the variance agree within 8%), and
+       the joint search comes with sizing part 3. The rows ``offset_sigma`` and
        ``offset_mean`` come with benches part 1. ``make mc`` is not built.
    * - 15
      - With INN fed through 10 kohm and 200 fF and INP stiff, INN falls 1 to
@@ -335,9 +343,11 @@ measured the preamplifier alone.
        pair with split tails, a complementary pair) chooses the stage that
        the search starts from. The search may change the topology within the
        architecture's ports and rows.
-     - Not built. Sizing part 2 (the comparator schematic, the offset split
-       and the kick prediction) and sizing part 3 (the search) will cover
-       it, and then the ``offset_sigma`` and ``kickback`` rows.
+     - Partly built. The schematic holds both input stages, and the user
+       guide's page Sizing gives each stage's starting figures: offset sigma
+       4.25 mV (split-tail) and 6.31 mV (plain) at tt and 0.6 V from 40
+       samples. The search of sizing part 3, then the ``offset_sigma`` and
+       ``kickback`` rows, will cover the rest.
    * - 21
      - A complementary input pair looked like a cure for the kick of finding
        16, on the premise that an NMOS and a PMOS pair kick with opposite
@@ -351,8 +361,11 @@ measured the preamplifier alone.
        product of kick and offset variance near 100 mV\ :sup:`3` for NMOS)
        and from the split-tail stage with a current-limited coupling device
        (kick of 1.8 to 3.3 mV, flat over corners).
-     - Not built. The kick prediction of sizing part 2, compared with one
-       transient, will cover it.
+     - Built as far as the prediction goes. The kick prediction models both
+       input stages and agrees with one transient at each of three thresholds
+       within 30%. It found that the double-tail input gates' charge, taken
+       from AN and AP at each CLK edge, is the largest term of the
+       split-tail stage's kick.
    * - 22
      - The plan referred the latch stage's offset to the input through the
        preamplifier gain, so more gain would shrink it. With the split-tail
@@ -364,8 +377,12 @@ measured the preamplifier alone.
        lever, through its cross-coupled pair, its reset devices, and how far
        the first-stage nodes fall before the latch fires. The offset split is
        measured at the decision and is not assumed to scale with the gain.
-     - Not built. The offset split of sizing part 2, checked against
-       one-group Monte Carlo runs, will cover it.
+     - Built. Each device's sensitivity is measured by the offset deck at
+       the second decision with a source in series with its gate, and gm/ID
+       is read at the decision. At tt and 0.6 V the double-tail input pair
+       and the preamplifier's pair hold 31.6% and 31.5% of the variance, the
+       cross-coupled PMOS pair 15.2% and the reset devices 14.5%. The two
+       largest agree with their one-group Monte Carlo runs within 8%.
    * - 23
      - At a 0.9 V threshold the input pair runs near triode, so the swings
        of the equaliser and the latch reach INN. The comparator kicked 12 to
@@ -376,8 +393,10 @@ measured the preamplifier alone.
        threshold range. The stretch row ``kickback_threshold_range``
        measures the kick at 0.3 and 0.9 V at tt, ss_cold and ff_hot in CI,
        and the search confirms it before layout.
-     - Not built. The kick prediction of sizing part 2 and the confirmation
-       runs of sizing part 3 at 0.3, 0.6 and 0.9 V will cover it. The row
+     - Partly built. The kick prediction covers the whole comparator at
+       0.3, 0.6 and 0.9 V. Runs at the seven corners outside the tests kept
+       0.9 V within 10%. The
+       confirmation runs of sizing part 3 remain, and the row
        ``kickback_threshold_range`` stands in ``signoff/pending``.
 
 Open points of the first landing

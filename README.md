@@ -10,17 +10,23 @@ batch mode, writes the GDS.
 This release holds the primitive library: the MOS finger array, the
 substrate and n-well guard rings, the differential pair (interdigitated, or
 common centroid in one or two rows) and the current mirror (1:N, with an
-optional cascode row). The comparator is not built yet, and each of its rows
-stands in `signoff/pending`. The user guide's page Primitives describes every
-generator and its parameters.
+optional cascode row). The user guide's page Primitives describes every
+generator and its parameters. The comparator's schematic is drawn, with
+either input stage (the split-tail stage or the plain NMOS pair), but its
+layout and its signoff benches are not, and each of its rows stands in
+`signoff/pending`.
 
 The sizing code of the comparator has begun. It reads the kit's mismatch
 coefficients at run time, sweeps sg13_lv_nmos and sg13_lv_pmos into
 operating-point tables at every corner of the specification, and holds four
 predictions (offset sigma of a pair, ratio sigma of a mirror, regeneration
 time constant of a latch, settling time constant of a diode-loaded node), each
-compared with ngspice at one point. The user guide's page Sizing gives the
-formulas and the comparisons.
+compared with ngspice at one point. For the comparator it predicts the
+kickback at INN, the offset sigma of each device group, the preamplifier's
+residue after a full-scale input, the delay and the energy per decision, each
+compared with a run of the comparator's schematic. The user guide's page
+Sizing gives the formulas, the comparisons and the figures of the point that
+the sizing search starts from.
 
 ## Set-up
 
@@ -37,6 +43,8 @@ the pending list, which is not a sign-off.
     make             # operating-point tables, every layout, netlist and testbench, into build/
     make test        # unit tests, geometry test, then signoff run on every configuration
     make crosscheck  # the kit's mismatch coefficients and the four sizing cross-checks
+    make comparatorchecks  # the comparator's predictions against ngspice
+    make startpoint  # figures of the sizing search's starting point, both input stages
 
 `make test` is the test command, and `.ci/run` calls it after it installs the
 packages. It prints `signoff/pending` at the end.

@@ -5,9 +5,10 @@ at run time: the mismatch coefficients of sg13_lv_nmos and sg13_lv_pmos, and
 their operating points at every corner of the specification. Four predictions
 turn them into the figures that the sizing search will trade against each
 other, and each prediction is compared with an ngspice run that does not use
-its formula. This page covers that first part. The comparator's schematic, its
-offset split by device group, the kickback, delay and energy predictions and
-the search come with sizing parts 2 and 3.
+its formula. The first part covers the devices on their own. The second part, from the
+section The comparator's schematic on, covers the comparator: its schematic,
+the predictions of its hard rows and the figures of the point that the sizing
+search starts from. The search itself comes with part 3.
 
     make devicedata   # operating-point tables into build/devicedata
     make crosscheck   # the kit's coefficients, then the four comparisons
@@ -204,11 +205,164 @@ moved by 3 to 11% only, so the 30% tolerance would not see the swap. That
 comes from a scan of the tables at tt over widths of 0.5 to 4 um, run while
 the point was chosen and not kept as a test.
 
-## What is left for part 2
+## The comparator's schematic
 
-The comparator's schematic, the offset split by device group with each group's
-gain measured at the decision and checked against Monte Carlo runs with
-mismatch in one group at a time, and the kickback, delay and energy
-predictions with their own cross-checks. The offset prediction here is for a
-pair on its own. The latch stage's offset and the length term above are the
-first that part 2 must measure.
+`designs/comparator.toml` holds the comparator's sizes and `make comparator`
+renders `build/netlist/igm_comparator.spice` from it through
+`templates/comparator.spice.j2`. Every device is sg13_lv_nmos or sg13_lv_pmos.
+The input stage is a choice (`input_stage`), and the design file keeps the
+sizes of both:
+
+| Stage | Devices | Source of the sizes |
+|---|---|---|
+| split_tail | NMOS pair 8 by 0.6 um in two fingers, a 4.6 uA tail a side, a 5.5 by 0.5 um coupling device whose gate sits one diode drop above a replica of the INN side, PMOS diode loads 1.2 by 0.6 um with 2 uA bleeds | sketch point S1s5 |
+| plain | NMOS pair 4 by 0.5 um in two fingers, PMOS diode loads 1.2 by 0.6 um, one 5 uA tail | the best plain point of the sketches (n2L2) |
+
+The equaliser, the double-tail stage and the latch behind either stage are
+those of sketch point B3: the equaliser pulse is a NAND of CLKB and a slow
+inverter's copy of it, the double-tail input pair is 2 by 0.5 um in two
+fingers, the reset devices 1.2 by 0.2 um and the cross-coupled pair 2.4 by
+0.2 um (PMOS) and 0.6 by 0.13 um (NMOS). An inverter of 1.5 and 0.75 um
+inside the cell makes CLKB from CLK. The sketch biased IBIAS at 1 uA through a
+1 um diode. The cell takes the specified 5 uA through a diode of five 1 um
+fingers, so every mirrored current is the sketch's.
+
+Each instance belongs to one mismatch group (`comparator.GROUPS`): input_pair,
+loads, tails (the tails and the coupling device with its bias), bias,
+equaliser, stage_pair, reset, latch_p, latch_n and clocked. The sizing runs
+switch the kit's `mm_ok` per group, and they can put a DC source in series with
+any gate.
+
+Fingers are written as separate devices (`ng=1 m=N`), as in the primitives'
+netlists. Written as one device with shared diffusion (`ng=N m=1`), which is
+closer to a two-finger unit around one drain, the drains carry less junction
+capacitance, and the figures move: see the starting point below.
+
+## Sizing runs of the comparator
+
+The sizing code runs the comparator outside signoff through
+`iguardmatch.sizing.runs`, which renders a deck with the corner's model
+section (its `_mismatch` section for a sample), the temperature, the seed and
+the cell, in a folder of its own with one ngspice thread. The decks are
+written as signoff benches would be, with `{vdd}`, `{vcm}` and `{tclk}` as
+parameters:
+
+| Deck | What it prints |
+|---|---|
+| offset.sp | the offset at the second decision after a reset: a streaming ramp of 10 mV a cycle over +-60 mV, then 8 bisection steps of alterparam, reset and two cycles over the ramp's interval widened by half a step each side (78 uV), then a confirmation 0.1 mV either side |
+| delay.sp | both 1 mV decisions after three cycles at the opposite full scale, switched 20 ps long at the CLK falling edge, and the slower delay from CLK to the rising output, both through VDD/2 |
+| kickback_step.sp | the peak deviation of INN from the threshold, INN fed through 10 kohm with 200 fF, INP stepping through the streaming pattern |
+| recovery.sp | AN - AP at the CLK edge of the first 1 mV cycle after full scale, and settled |
+| energy_cycle.sp | energy a cycle from VDD and IBIAS, plus VDD times the charge into CLK while it rises, mean of 8 cycles, the worse of +-1 mV and +-100 mV |
+| operating.sp | each device's gm and drain current when the first-stage nodes have fallen half way in the second evaluation |
+
+The ramp's interval is widened because the ramp decides in streaming, with
+the previous cycle's residue, and the bisection after a reset: in the nominal
+cell the ramp changed between 0 and +10 mV while the bisection found
+-0.04 mV, at the interval's edge. The decks step at most 10 ps with
+`reltol=1e-3` and Gear integration. A unit test shows the offset deck
+following a source in series with an input gate: +5 mV on INP's device and
+-3 mV on INN's moved the offset by +5 and +3 mV within 0.1 mV.
+
+## Predictions of the comparator
+
+| Prediction | Module | What it assumes |
+|---|---|---|
+| Kickback at INN | `sizing.kickback` | A reduced model steps AN, AP and the input stage's source nodes through the 16 cycles of the streaming pattern every 2 ps, with currents and charges from the operating-point tables (with body-effect corrections) and one operating-point run of the cell at four INP levels as data. The INN device's gate charge change each step is a charge packet into the exact response of 10 kohm and 200 fF. The double-tail input gates take charge from AN and AP at each CLK edge and swing AP by 0.3 to 0.5 V, and that swing reaches INN through the INN device: it is the largest term of the split-tail stage at every threshold. |
+| Offset split | `sizing.offset_split` | Each device's sensitivity is measured at the decision by the offset deck, with +5 and -5 mV in series with its gate (linear within the bisection step from 2.5 to 10 mV). A group's variance is the sum over its devices of the sensitivity squared times the threshold variance plus the current-factor variance over (gm/ID) squared, from the kit's coefficients. gm/ID is read at the decision (operating.sp), because with CLK low the latch and the reset devices carry no current. |
+| Recovery | `sizing.dynamics` | The full-scale difference plus the kick of CLK falling is shorted by the equaliser for its conductance-time (2G/C), then settles with the diode-loaded node's time constant until CLK rises. The switches' conductance-time and the pulse come from a short bias run of the cell, because the tables hold neither L = 1.5 um nor the switches' source-bulk voltage. |
+| Delay | `sizing.dynamics` | The first-stage node falls from VDD at the tail current until the reset devices release, then the latch regenerates over ln((VDD/2)/dV) with the time constant at the level where the reset devices hold the outputs. |
+| Energy | `sizing.energy` | Static current times VDD times the period, each switched node's charge from the tables times VDD, the crowbar current of the clock inverter and the pulse generator, the charge through the reset devices during the hand-over (outputs followed in time until DIN reaches the reset devices' threshold), the metastable dwell, and the clock pin. The imbalance at the reset release is taken as 5 times the input, from the sketch's gains; a factor of 2 moves the 1 mV figure by about 2.5 fJ. |
+
+Each is compared with ngspice in `make test` at the points below, with the
+design in `designs/comparator.toml` (split-tail unless named). `make
+comparatorchecks` prints the same (the offset split with its one-group Monte
+Carlo runs takes about 105 runs of the offset deck).
+
+| Check | Point | Prediction | Simulation | Ratio | Tolerance |
+|---|---|---|---|---|---|
+| Kickback | split-tail, ff_hot, 0.3 V | 9.63 mV | 7.98 mV | 1.21 | 30% |
+| Kickback | split-tail, ff_hot, 0.6 V | 11.92 mV | 10.28 mV | 1.16 | 30% |
+| Kickback | split-tail, ff_hot, 0.9 V | 15.96 mV | 14.86 mV | 1.07 | 30% |
+| Kickback | plain, ff_hot, 0.3 V | 8.74 mV | 10.10 mV | 0.87 | 30% |
+| Kickback | plain, ff_hot, 0.6 V | 9.17 mV | 8.48 mV | 1.08 | 30% |
+| Kickback | plain, ff_hot, 0.9 V | 11.63 mV | 9.54 mV | 1.22 | 30% |
+| Offset, double-tail input pair alone | tt, 0.6 V, seeds 1 to 20 | 2.536 mV | 2.467 mV | 1.028 | 30% |
+| Offset, input pair alone | tt, 0.6 V, seeds 1 to 20 | 2.530 mV | 2.340 mV | 1.081 | 30% |
+| Recovery residue | tt, 0.6 V, after three cycles at 1.2 V | -4.187 mV | -3.625 mV | 1.155 | 30% |
+| Delay, settled 1 mV, slower sign | ss_cold, 0.9 V | 348.3 ps | 304.5 ps | 1.144 | 20% |
+| Energy, clock pin counted | ff_hot, 0.6 V | 189.1 fJ | 184.5 fJ | 1.025 | 15% |
+
+The offset split's groups are checked where they hold at least a fifth of the
+predicted variance. At tt and 0.6 V the prediction is 4.51 mV in all, and the
+shares are stage_pair 31.6%, input_pair 31.5%, latch_p 15.2%, reset 14.5%
+and the rest under 4% together. The two largest groups are nearly equal, so
+neither the preamplifier nor the latch stage alone sets the offset. Outside
+the test, latch_p gave 1.759 against 1.617 mV (ratio 1.088) and reset 1.715
+against 1.834 mV (0.935). Read at the DC point instead of the decision, gm/ID
+gave the reset devices 2.94 mV (ratio 1.60).
+
+These comparisons miss and stay in the tests as listed misses:
+
+| Check | Prediction | Simulation | Ratio | Cause |
+|---|---|---|---|---|
+| Recovery residue, ss_cold, 0.9 V | -5.39 mV | -1.99 mV | 2.70 | the common level during the pulse falls below the predicted one, and the NMOS switch, the only one conducting there, grows strongly |
+| Delay, settled 1 mV, tt, 0.6 V | 271 ps | 214 ps | 1.27 | the regeneration term stands for a hand-over that overlaps the first stage's fall |
+| Delay after full scale, ss_cold, 0.9 V | none | 379 ps | | the predicted residue (5.4 mV) outweighs the 2.65 mV signal, so no delay is predicted where the run decides right |
+
+The delay check models the settled-input decision. After full scale the
+decision at ss_cold and 0.9 V took 379 ps, against 304.5 ps settled.
+
+## The starting point
+
+`make startpoint` (`python3 -m iguardmatch.sizing.startpoint`) measured
+these figures on the schematic with both input stages. The offset figures
+come from 40 samples with seeds 1 to 40 at tt, each with every group's
+mismatch; every sample was bracketed and confirmed.
+
+| Figure | Corner | Threshold | Split-tail | Plain | Row or target |
+|---|---|---|---|---|---|
+| Offset sigma | tt | 0.3 V | 4.98 mV | 7.55 mV | 5 mV row, 2.4 mV target at 0.6 V |
+| Offset sigma | tt | 0.6 V | 4.25 mV | 6.31 mV | |
+| Offset sigma | tt | 0.9 V | 4.97 mV | 6.47 mV | |
+| Offset mean | tt | 0.3 / 0.6 / 0.9 V | -0.40 / -0.29 / -0.30 mV | +0.41 / +0.21 / +0.20 mV | +-1 mV |
+| Decisions after full scale | tt | 0.3 / 0.6 / 0.9 V | wrong / wrong / right | right / right / right | every one right |
+| Decisions after full scale | ss_cold | 0.3 / 0.6 / 0.9 V | wrong / wrong / right | wrong / wrong / wrong | |
+| Decisions after full scale | ff_hot | 0.3 / 0.6 / 0.9 V | right / right / right | right / right / right | |
+| Delay after full scale | tt | 0.3 / 0.6 / 0.9 V | - / - / 264 ps | 208 / 219 / 232 ps | 300 ps row, 240 ps target at ss_cold |
+| Delay after full scale | ss_cold | 0.3 / 0.6 / 0.9 V | - / - / 379 ps | - / - / - | |
+| Delay after full scale | ff_hot | 0.3 / 0.6 / 0.9 V | 195 / 197 / 198 ps | 177 / 184 / 191 ps | |
+| Energy, clock pin counted | tt | 0.6 V | 168.1 fJ | 145.3 fJ | 150 fJ row, 120 fJ target at ff_hot |
+| Energy, clock pin counted | ff_hot | 0.6 V | 184.5 fJ | 166.0 fJ | |
+| Kickback, INP stepping full scale | ff_hot | 0.3 / 0.6 / 0.9 V | 7.98 / 10.28 / 14.86 mV | 10.10 / 8.48 / 9.54 mV | 10 mV row, 6 mV target |
+
+A dash is a delay not measured because a decision was wrong. Neither stage
+meets the rows together. The split-tail stage has the lower offset but kicks
+up to 14.9 mV at 0.9 V and decides wrongly after full scale at 0.3 and 0.6 V
+at tt and ss_cold. The plain stage kicks less and decides right at tt, but
+its offset is 6.3 to 7.6 mV and it decides wrongly at ss_cold at every
+threshold. Both exceed the energy row at ff_hot.
+
+Two things cost the cell against the planning sketch B3. The cell's own clock
+inverter takes about 21 fJ, which the sketch, fed an ideal CLKB, never
+counted, and the 5 uA bias branch takes 9.6 fJ more than the sketch's 1 uA.
+With fingers written as separate devices the drains also carry more junction
+capacitance than the sketch's shared-diffusion devices. Rendered with
+`ng=N m=1` (a local change, not committed), the split-tail cell decided right
+after full scale at tt and 0.6 V in 245 ps, took 352 ps at ss_cold and 0.9 V
+(the sketch's 353 ps), and gave an offset sigma of 5.11, 4.61 and 5.75 mV at
+0.3, 0.6 and 0.9 V from the same seeds, whose draws differ with the device
+form. The recovery prediction, whose node capacitance comes from tables of
+unshared fingers, read 1.9 times the simulated residue of that form.
+
+## What is left for part 3
+
+The search over both input stages, the equaliser and the latch stage, scored
+by these predictions and by the floorplan's area, and confirmed on the decks
+above. The first levers are the streaming decisions at 0.3 and 0.6 V and at
+ss_cold, the kick at 0.9 V, and the energy, of which the clock inverter and
+the latch's hand-over are the largest parts. The device form of the fingers
+must be settled with the rows that the layout draws, because it moves the
+streaming margin. The tables lack the lengths 0.6, 1.5, 2 and 4 um and a
+source-bulk voltage, so the recovery and kickback predictions take one short
+operating-point or bias run of the cell as data.
