@@ -1,6 +1,7 @@
 """Comparator schematic"""
 
 import argparse
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -41,6 +42,9 @@ GROUPS = {
                 "XMEP", "XMEN", "XMCT", "XMPR1", "XMPR2", "XMLT"),
 }
 GROUP_OF = {instance: group for group, names in GROUPS.items() for instance in names}
+
+DEVICE_LINE = re.compile(r"^(X\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$")
+SETTING = re.compile(r"(\w+)=([-+\d.eE]+)u?")
 
 
 class DesignError(ValueError):
@@ -85,6 +89,46 @@ class Design:
             sizes[key] = size(f"{self.name} {key}", sizes[key].model,
                               dict(zip(("w", "l", "fingers"), values)))
         return Design(self.name, self.input_stage, self.ibias, sizes, self.stages, self.source)
+
+
+@dataclass(frozen=True)
+class Instance:
+    """One device line of a netlist; sizes in um"""
+
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+    finger_um: float
+    l_um: float
+    fingers: int
+
+    @property
+    def w_um(self):
+        return self.finger_um * self.fingers
+
+
+def parse_devices(text):
+    """The kit devices of a netlist, written either as m copies or as ng fingers of w"""
+    found = []
+    for line in text.splitlines():
+        match = DEVICE_LINE.match(line.strip())
+        if not match:
+            if line.startswith("X"):
+                raise DesignError(f"cannot read the device line: {line}")
+            continue
+        name, drain, gate, source, body, model, rest = match.groups()
+        settings = {key.lower(): float(value) for key, value in SETTING.findall(rest)}
+        if "w" not in settings or "l" not in settings:
+            raise DesignError(f"cannot read the size of {name}: {line.strip()}")
+        per_device, copies = settings.get("ng", 1), settings.get("m", 1)
+        if per_device != int(per_device) or copies != int(copies) or min(per_device, copies) < 1:
+            raise DesignError(f"{name}: ng and m must be whole numbers of at least 1: {line.strip()}")
+        found.append(Instance(name, drain, gate, source, body, model, settings["w"] / per_device,
+                              settings["l"], int(per_device * copies)))
+    return found
 
 
 def nm(value, what):

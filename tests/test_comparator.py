@@ -136,3 +136,22 @@ def test_start_point_table(tmp_path):
 def test_start_point_without_a_design_fails(tmp_path, capsys):
     assert startpoint.main(["--design", str(CASES / "absent.toml"), "--out", str(tmp_path)]) == 1
     assert "is missing" in capsys.readouterr().err
+
+
+def test_device_lines_read_in_copies_or_fingers():
+    one, two = comparator.parse_devices(
+        "XMP2 AP INN S2 VSS sg13_lv_nmos w=4.0u l=0.6u ng=1 m=2\n"
+        "XMP1 AN INP S1 VSS sg13_lv_nmos w=8.0u l=0.6u ng=2 m=1\n"
+        "* a comment\nVXMP1_SHIFT INP XMP1_G 0.001")
+    assert (one.finger_um, one.fingers) == (two.finger_um, two.fingers) == (4.0, 2)
+    assert one.w_um == two.w_um == 8.0 and (one.gate, two.gate) == ("INN", "INP")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("XMP2 AP INN S2 VSS sg13_lv_nmos l=0.6u", "cannot read the size of XMP2"),
+    ("XMP2 AP INN S2 VSS sg13_lv_nmos w=4u l=0.6u m=1.5", "ng and m must be whole numbers"),
+    ("XMP2 AP INN S2 sg13_lv_nmos w=4u l=0.6u", "cannot read the device line"),
+])
+def test_garbled_device_line_fails(line, message):
+    with pytest.raises(comparator.DesignError, match=message):
+        comparator.parse_devices(line)

@@ -280,3 +280,36 @@ def test_corners_follow_the_file_order():
 def test_bad_corners_fail(name, message):
     with pytest.raises(CornerError, match=message):
         corners.load(CASES / name)
+
+
+def test_corner_by_name():
+    assert corners.named("ss_cold", CASES / "corners.toml").temp == -40
+    with pytest.raises(CornerError, match="no corner nocorner in the specification"):
+        corners.named("nocorner", CASES / "corners.toml")
+
+
+# Lookups between the swept lengths
+
+@pytest.fixture(scope="module")
+def two_lengths():
+    return devicedata.table(CASES / "two_lengths", "sg13_lv_nmos", "tt")
+
+
+def test_between_interpolates_current_in_inverse_length_and_capacitance_in_length(two_lengths):
+    # L = 0.6 um lies a third of the way from 0.5 to 1.0 um in 1/L and a fifth in L
+    point = two_lengths.between(0.6, 1.2, 1.2)
+    assert point["id_per_um"] == pytest.approx(2.5e-6, rel=1e-9)
+    assert point["gds_per_um"] == pytest.approx(1e-7 - 0.5e-7 / 3, rel=1e-9)
+    assert point["gm_id"] == pytest.approx(5.2, rel=1e-9)
+    assert point["cg_per_um"] == pytest.approx(1.2e-15, rel=1e-9)
+    assert point["cdg_per_um"] == pytest.approx(0.44e-15, rel=1e-9)
+
+
+def test_between_at_a_swept_length_reads_the_table(two_lengths):
+    assert two_lengths.between(1.0, 1.2, 1.2)["id_per_um"] == pytest.approx(1.5e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("length", [0.3, 1.5])
+def test_between_outside_the_swept_lengths_is_refused(two_lengths, length):
+    with pytest.raises(DeviceDataError, match="outside the swept lengths"):
+        two_lengths.between(length, 1.2, 1.2)

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from iguardmatch import comparator, spicerun
-from iguardmatch.sizing import crosscheck, devicedata, dynamics
+from iguardmatch.sizing import corners, crosscheck, devicedata, dynamics
 from iguardmatch.sizing.crosscheck import Comparison
 from iguardmatch.sizing.dynamics import DynamicsError
 
@@ -23,7 +23,7 @@ def design():
 
 def recorded_bias(name, corner_name, vcm):
     figures = spicerun.figures((CASES / name).read_text(), dynamics.BIAS_FIGURES)
-    return dynamics.Bias.from_figures(figures, dynamics.corner(corner_name), vcm, PERIOD)
+    return dynamics.Bias.from_figures(figures, corners.named(corner_name), vcm, PERIOD)
 
 
 @pytest.fixture(scope="module")
@@ -138,33 +138,6 @@ def test_an_input_without_meaning_is_refused(call):
         call()
 
 
-# Lookups between the swept lengths
-
-@pytest.fixture(scope="module")
-def two_lengths():
-    return devicedata.table(CASES / "two_lengths", "sg13_lv_nmos", "tt")
-
-
-def test_lookup_interpolates_current_in_inverse_length_and_capacitance_in_length(two_lengths):
-    # L = 0.6 um lies a third of the way from 0.5 to 1.0 um in 1/L and a fifth in L
-    point = dynamics.lookup(two_lengths, 0.6, 1.2, 1.2)
-    assert point["id_per_um"] == pytest.approx(2.5e-6, rel=1e-9)
-    assert point["gds_per_um"] == pytest.approx(1e-7 - 0.5e-7 / 3, rel=1e-9)
-    assert point["gm_id"] == pytest.approx(5.2, rel=1e-9)
-    assert point["cg_per_um"] == pytest.approx(1.2e-15, rel=1e-9)
-    assert point["cdg_per_um"] == pytest.approx(0.44e-15, rel=1e-9)
-
-
-def test_lookup_at_a_swept_length_reads_the_table(two_lengths):
-    assert dynamics.lookup(two_lengths, 1.0, 1.2, 1.2)["id_per_um"] == pytest.approx(1.5e-6, rel=1e-12)
-
-
-@pytest.mark.parametrize("length", [0.3, 1.5])
-def test_lookup_outside_the_swept_lengths_is_refused(two_lengths, length):
-    with pytest.raises(DynamicsError, match="outside the swept lengths"):
-        dynamics.lookup(two_lengths, length, 1.2, 1.2)
-
-
 # Missing and garbled inputs
 
 def test_a_missing_table_stops_the_prediction(design, tt_bias, tmp_path):
@@ -181,18 +154,13 @@ def test_a_bias_run_without_a_figure_is_refused():
     figures = spicerun.figures((CASES / "bias_tt_600mV.log").read_text())
     del figures["stage_gate_level"]
     with pytest.raises(DynamicsError, match="printed no stage_gate_level"):
-        dynamics.Bias.from_figures(figures, dynamics.corner("tt"), 0.6, PERIOD)
+        dynamics.Bias.from_figures(figures, corners.named("tt"), 0.6, PERIOD)
 
 
 def test_a_garbled_bias_figure_is_refused():
     text = (CASES / "bias_tt_600mV.log").read_text().replace("fall_kick = 0.151454", "fall_kick = 0.15x")
     with pytest.raises(spicerun.SpiceError, match="fall_kick is not a number"):
         spicerun.figures(text, dynamics.BIAS_FIGURES)
-
-
-def test_an_unknown_corner_is_refused():
-    with pytest.raises(DynamicsError, match="no corner nocorner"):
-        dynamics.corner("nocorner")
 
 
 # Streaming figures

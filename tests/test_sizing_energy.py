@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from iguardmatch import comparator
-from iguardmatch.sizing import crosscheck, devicedata, energy, kit, runs
+from iguardmatch.sizing import corners, crosscheck, devicedata, energy, kit, runs
 from iguardmatch.sizing.crosscheck import Comparison
 from iguardmatch.sizing.energy import EnergyError
 
@@ -23,7 +23,7 @@ def design():
 
 @pytest.fixture(scope="module")
 def hot():
-    return energy.corner("ff_hot")
+    return corners.named("ff_hot")
 
 
 # Cross-check against the simulated cycle

@@ -68,3 +68,11 @@ def load(path=LIMITS):
     if twice:
         raise CornerError(f"{path}: corner names given twice: {', '.join(twice)}")
     return corners
+
+
+def named(name, path=LIMITS):
+    """The corner of that name in a limits file"""
+    found = [corner for corner in load(path) if corner.name == name]
+    if not found:
+        raise CornerError(f"no corner {name} in the specification")
+    return found[0]

@@ -267,10 +267,7 @@ def simulate_settling(point, corner, folder):
 
 # All four at the committed points
 def corner(name=CORNER):
-    found = [c for c in corners.load() if c.name == name]
-    if not found:
-        raise CrossCheckError(f"no corner {name} in the specification")
-    return found[0]
+    return corners.named(name)
 
 
 def table_source(folder, corner_name=CORNER):

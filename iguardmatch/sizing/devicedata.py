@@ -262,6 +262,29 @@ class Table:
                          f"A/um is below the floor of {ID_FLOOR:g} A/um, where gm/ID is not meaningful")
         return found
 
+    def between(self, l_um, vds, vgs):
+        """Every column at one bias, at a length that may lie between two swept ones
+
+        Currents and conductances are interpolated in 1/L, capacitances and gm/ID in L.
+        """
+        for length in self.lengths:
+            if abs(length - l_um) <= GRID_TOLERANCE:
+                return self.point(length, vds, vgs)
+        shorter = [length for length in self.lengths if length < l_um]
+        longer = [length for length in self.lengths if length > l_um]
+        if not shorter or not longer:
+            swept = ", ".join(f"{length:g}" for length in self.lengths)
+            self._refuse(f"L = {l_um:g} um is outside the swept lengths ({swept} um)")
+        low, high = max(shorter), min(longer)
+        below, above = self.point(low, vds, vgs), self.point(high, vds, vgs)
+        by_length = (l_um - low) / (high - low)
+        by_inverse = (1 / l_um - 1 / low) / (1 / high - 1 / low)
+        found = {}
+        for key in below:
+            fraction = by_inverse if key in ("id_per_um", "gds_per_um") else by_length
+            found[key] = below[key] + fraction * (above[key] - below[key])
+        return found
+
     def density_range(self, l_um, vds):
         """The least and greatest current density that at_density accepts at l_um and vds."""
         axis, columns = self._along_vgs(l_um, vds)

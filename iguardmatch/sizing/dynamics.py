@@ -38,31 +38,6 @@ class DynamicsError(ValueError):
     """A recovery or delay prediction or run that has no meaning at the point asked for."""
 
 
-# Lookups between the swept lengths
-def lookup(table, l_um, vds, vgs):
-    """Every column at one bias; a length between two swept ones is interpolated
-
-    Currents and conductances are interpolated in 1/L, capacitances and gm/ID in L.
-    """
-    for length in table.lengths:
-        if abs(length - l_um) <= devicedata.GRID_TOLERANCE:
-            return table.point(length, vds, vgs)
-    shorter = [length for length in table.lengths if length < l_um]
-    longer = [length for length in table.lengths if length > l_um]
-    if not shorter or not longer:
-        swept = ", ".join(f"{length:g}" for length in table.lengths)
-        raise DynamicsError(f"{table.device}: L = {l_um:g} um is outside the swept lengths ({swept} um)")
-    low, high = max(shorter), min(longer)
-    below, above = table.point(low, vds, vgs), table.point(high, vds, vgs)
-    by_length = (l_um - low) / (high - low)
-    by_inverse = (1 / l_um - 1 / low) / (1 / high - 1 / low)
-    found = {}
-    for key in below:
-        fraction = by_inverse if key in ("id_per_um", "gds_per_um") else by_length
-        found[key] = below[key] + fraction * (above[key] - below[key])
-    return found
-
-
 def channel_conductance(point):
     """Conductance per um at vds -> 0, from the lowest swept vds (square law in triode)"""
     return 2 * point["id_per_um"] / devicedata.VDS_SWEEP[0] - point["gds_per_um"]
@@ -221,7 +196,7 @@ def output_node(tables, design, bias):
 
     # Diode load at its own bias
     load_w, load_l = microns(sizes["load"])
-    load = lookup(pmos, load_l, vdd - level, vdd - level)
+    load = pmos.between(load_l, vdd - level, vdd - level)
     load_c = load_w * (load["cg_per_um"] + load["cd_per_um"] - load["cgd_per_um"] - load["cdg_per_um"])
     load_gm = load_w * load["gm_id"] * load["id_per_um"]
 
@@ -231,26 +206,26 @@ def output_node(tables, design, bias):
     if vds < devicedata.VDS_SWEEP[0]:
         raise DynamicsError(f"the input device has {vds * 1e3:.0f} mV across it at the threshold, so it "
                             f"is in triode and its output node is not a diode-loaded node")
-    pair = lookup(nmos, pair_l, vds, vgs)
+    pair = nmos.between(pair_l, vds, vgs)
     capacitance = load_c + pair_w * pair["cd_per_um"]
     conductance = load_gm + load_w * load["gds_per_um"] + pair_w * pair["gds_per_um"]
 
     # Bleed drain
     if "bleed" in sizes:
         bleed_w, bleed_l = microns(sizes["bleed"])
-        bleed = lookup(pmos, bleed_l, vdd - level, vdd - bias.bleed_gate_level)
+        bleed = pmos.between(bleed_l, vdd - level, vdd - bias.bleed_gate_level)
         capacitance += bleed_w * bleed["cd_per_um"]
         conductance += bleed_w * bleed["gds_per_um"]
 
     # First-stage gate, off while CLK is low
     stage_w, stage_l = microns(sizes["stage_pair"])
-    stage = lookup(nmos, stage_l, vdd - bias.tail_level, max(level - bias.tail_level, 0.0))
+    stage = nmos.between(stage_l, vdd - bias.tail_level, max(level - bias.tail_level, 0.0))
     capacitance += stage_w * stage["cg_per_um"]
 
     # Equaliser switch drains, off
     for key, table, reverse in (("equaliser_n", nmos, level), ("equaliser_p", pmos, vdd - level)):
         switch_w, switch_l = microns(sizes[key])
-        capacitance += switch_w * lookup(table, switch_l, max(reverse, devicedata.VDS_SWEEP[0]), 0.0)["cd_per_um"]
+        capacitance += switch_w * table.between(switch_l, max(reverse, devicedata.VDS_SWEEP[0]), 0.0)["cd_per_um"]
 
     tau = predict.settling_tau(capacitance, conductance)
     return Node(capacitance, conductance, tau, pair_w * pair["cdg_per_um"], load_gm, saturated(pair, vds))
@@ -279,7 +254,7 @@ def load_current(tables, design, bias):
 
     def current(voltage):
         drive = min(max(vdd - voltage, 0.0), vdd)
-        return width * lookup(pmos, length, max(drive, floor), drive)["id_per_um"]
+        return width * pmos.between(length, max(drive, floor), drive)["id_per_um"]
 
     return current
 
@@ -381,7 +356,7 @@ def reset_threshold(tables, design, vdd):
 def triode_drop(tables, size, device, current, gate_drive, iterations=TAIL_ITERATIONS):
     """Voltage across a switch device in triode carrying current(drop)"""
     width, length = microns(size)
-    conductance = width * channel_conductance(lookup(tables(device), length, devicedata.VDS_SWEEP[0],
+    conductance = width * channel_conductance(tables(device).between(length, devicedata.VDS_SWEEP[0],
                                                      gate_drive))
     drop = 0.0
     for _ in range(iterations):
@@ -401,10 +376,10 @@ def latch_bias(tables, design, vdd, gate):
 
     def pull_up(tail_level, output):
         drive = tail_level - output
-        return latch_w * lookup(pmos, latch_l, max(drive, floor), max(drive, 0.0))["id_per_um"]
+        return latch_w * pmos.between(latch_l, max(drive, floor), max(drive, 0.0))["id_per_um"]
 
     def pull_down(output):
-        return reset_w * lookup(nmos, reset_l, output, gate)["id_per_um"]
+        return reset_w * nmos.between(reset_l, output, gate)["id_per_um"]
 
     # Outputs where the reset and the cross-coupled PMOS carry the same current
     tail_level = vdd
@@ -447,10 +422,10 @@ def predict_delay(tables, design, bias, signal=None):
     level = bias.stage_gate_level
 
     def side_current(tail):
-        return stage_w * lookup(nmos, stage_l, middle - tail, max(level - tail, 0.0))["id_per_um"]
+        return stage_w * nmos.between(stage_l, middle - tail, max(level - tail, 0.0))["id_per_um"]
 
     tail = triode_drop(tables, sizes["stage_tail"], NMOS, lambda drop: 2 * side_current(drop), vdd)
-    stage = lookup(nmos, stage_l, middle - tail, level - tail)
+    stage = nmos.between(stage_l, middle - tail, level - tail)
     if not saturated(stage, middle - tail):
         raise DynamicsError("the first-stage pair is in triode halfway down its fall")
     current = stage_w * stage["id_per_um"]
@@ -460,16 +435,16 @@ def predict_delay(tables, design, bias, signal=None):
     precharge_w, precharge_l = microns(sizes["precharge"])
     reset_w, reset_l = microns(sizes["reset"])
     capacitance = (stage_w * stage["cd_per_um"]
-                   + precharge_w * lookup(pmos, precharge_l, vdd - middle, 0.0)["cd_per_um"]
-                   + reset_w * lookup(nmos, reset_l, low, middle)["cg_per_um"])
+                   + precharge_w * pmos.between(precharge_l, vdd - middle, 0.0)["cd_per_um"]
+                   + reset_w * nmos.between(reset_l, low, middle)["cg_per_um"])
     integration = integration_time(capacitance, vdd - release, current)
 
     # Regeneration with both outputs low, where only the PMOS pair has gain
     latch_n_w, latch_n_l = microns(sizes["latch_n"])
     latch_p_w, latch_p_l = microns(sizes["latch_p"])
-    nmos_point = lookup(nmos, latch_n_l, low, low)
-    pmos_point = lookup(pmos, latch_p_l, latch_tail - low, latch_tail - low)
-    reset_drain = reset_w * lookup(nmos, reset_l, low, middle)["cd_per_um"]
+    nmos_point = nmos.between(latch_n_l, low, low)
+    pmos_point = pmos.between(latch_p_l, latch_tail - low, latch_tail - low)
+    reset_drain = reset_w * nmos.between(reset_l, low, middle)["cd_per_um"]
     shape = crosscheck.LatchPoint(wn=latch_n_w, wp=latch_p_w, l=latch_n_l, load=OUTPUT_LOAD + reset_drain)
     tau = predict.regeneration_tau(crosscheck.latch_load(shape, nmos_point, pmos_point),
                                    latch_n_w * nmos_point["gm_id"] * nmos_point["id_per_um"],
@@ -572,16 +547,9 @@ class Check:
     simulated: Recovery
 
 
-def corner(name):
-    found = [c for c in corners.load() if c.name == name]
-    if not found:
-        raise DynamicsError(f"no corner {name} in the specification")
-    return found[0]
-
-
 def check_recovery(tables_folder, design, folder, corner_name=RECOVERY_CORNER, vcm=RECOVERY_VCM, log=print):
     """Predicted against simulated residue after the step from the top"""
-    point = runs.Point(corner(corner_name), vcm)
+    point = runs.Point(corners.named(corner_name), vcm)
     tables = crosscheck.table_source(tables_folder, corner_name)
 
     # Read both tables before ngspice runs, so that a missing one stops the check at once
@@ -598,7 +566,7 @@ def check_recovery(tables_folder, design, folder, corner_name=RECOVERY_CORNER, v
 
 def check_delay(tables_folder, design, folder, corner_name=DELAY_CORNER, vcm=DELAY_VCM, log=print):
     """Predicted against simulated delay of a settled 1 mV decision, slower sign"""
-    point = runs.Point(corner(corner_name), vcm)
+    point = runs.Point(corners.named(corner_name), vcm)
     tables = crosscheck.table_source(tables_folder, corner_name)
 
     # Read both tables before ngspice runs, so that a missing one stops the check at once

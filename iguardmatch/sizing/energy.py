@@ -586,13 +586,6 @@ def energy_fj(design, point, folder):
 
 
 # The cross-check
-def corner(name=CORNER):
-    found = [c for c in corners.load() if c.name == name]
-    if not found:
-        raise EnergyError(f"no corner {name} in the specification")
-    return found[0]
-
-
 def cross_check(design, here, tables_folder, folder):
     """Prediction of the worse pattern against the simulated cycle, with both at hand"""
     folder = Path(folder)
@@ -639,7 +632,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         design = comparator.load(args.design)
-        here = corner(args.corner)
+        here = corners.named(args.corner)
         result, prediction, simulation = cross_check(design, here, args.tables,
                                                      Path(args.out) / here.name)
     except (EnergyError, comparator.DesignError, runs.RunError, devicedata.DeviceDataError,

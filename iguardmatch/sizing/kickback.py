@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -44,8 +43,6 @@ CLOCK = "clk"
 DELAY_NET = "c2"
 DELAY_INPUT = "clkb"
 
-INSTANCE = re.compile(r"^(X\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", re.IGNORECASE)
-SETTING = re.compile(r"(\w+)=([-+\d.eE]+)u?")
 
 
 class KickbackError(RuntimeError):
@@ -78,26 +75,14 @@ class Device:
         self.vds = list(devicedata.grid(devicedata.VDS_SWEEP))
         self.vgs_step, self.vds_step = devicedata.VGS_SWEEP[2], devicedata.VDS_SWEEP[2]
 
-        # Sweep the bracketing lengths and interpolate
-        below = max(x for x in lengths if x <= l_um + tolerance)
-        above = min(x for x in lengths if x >= l_um - tolerance)
-        grids = {length: self._sweep(length) for length in {below, above}}
-        if below == above:
-            self.grid = grids[below]
-        else:
-            linear = (l_um - below) / (above - below)
-            inverse = (1 / l_um - 1 / below) / (1 / above - 1 / below)
-            self.grid = {key: [[low + (inverse if key in ("id_per_um", "gds_per_um") else linear) * (high - low)
-                                for low, high in zip(row_low, row_high)]
-                               for row_low, row_high in zip(grids[below][key], grids[above][key])]
-                         for key in self.KEYS}
+        self.grid = self._sweep(l_um)
         self.overlap = self.value("cgd_per_um", self.vgs[-1], self.vds[-1])
         self.charge_grid = self._integrate()
 
     def _sweep(self, length):
         grid = {key: [] for key in self.KEYS}
         for vds in self.vds:
-            rows = [self.table.point(length, vds, vgs) for vgs in self.vgs]
+            rows = [self.table.between(length, vds, vgs) for vgs in self.vgs]
             for key in self.KEYS:
                 grid[key].append([row[key] for row in rows])
         return grid
@@ -236,18 +221,8 @@ class Schematic:
 
 def instances(text):
     """Instances of the kit's 1.2 V devices in a netlist; w is the whole width of the m copies."""
-    found = []
-    for line in text.splitlines():
-        match = INSTANCE.match(line.strip())
-        if not match:
-            continue
-        name, drain, gate, source, _, model, rest = match.groups()
-        settings = {key.lower(): float(value) for key, value in SETTING.findall(rest)}
-        if "w" not in settings or "l" not in settings:
-            raise KickbackError(f"cannot read the size of {name}: {line.strip()}")
-        found.append(Instance(name.upper(), drain.lower(), gate.lower(), source.lower(), model.lower(),
-                              settings["w"] * settings.get("m", 1), settings["l"]))
-    return found
+    return [Instance(d.name, d.drain.lower(), d.gate.lower(), d.source.lower(), d.model, d.w_um, d.l_um)
+            for d in comparator.parse_devices(text)]
 
 
 def schematic(design):
@@ -890,10 +865,8 @@ def simulate(design, point, folder):
 # Cross-check
 def check_points(design, corner_name=CHECK_CORNER, thresholds=CHECK_THRESHOLDS, stages=CHECK_STAGES):
     """(label, design, point) of every cross-check run"""
-    found = [c for c in corners.load() if c.name == corner_name]
-    if not found:
-        raise KickbackError(f"no corner {corner_name} in the specification")
-    return [(f"{stage} {vcm:g} V", design.with_stage(stage), runs.Point(found[0], vcm))
+    here = corners.named(corner_name)
+    return [(f"{stage} {vcm:g} V", design.with_stage(stage), runs.Point(here, vcm))
             for stage in stages for vcm in thresholds]
 
 

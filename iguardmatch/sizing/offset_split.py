@@ -3,7 +3,6 @@
 import argparse
 import hashlib
 import math
-import re
 import statistics
 import sys
 import tomllib
@@ -44,8 +43,6 @@ TCLK = 2e-9
 # is left out of the split
 CURRENT_FLOOR = 1e-12
 
-INSTANCE = re.compile(r"^(X\w+)\s+(?:\S+\s+){4}(sg13_lv_[np]mos)\s+w=([\d.]+)u\s+l=([\d.]+)u"
-                      r"\s+ng=1\s+m=(\d+)\b")
 STORED = "# written by python3 -m iguardmatch.sizing.offset_split --write; do not edit"
 
 
@@ -172,15 +169,8 @@ def check_groups(groups):
 
 def instances(design):
     """Instance, model, finger width, length and finger count of every device in the netlist"""
-    found = {}
-    for line in comparator.netlist(design).splitlines():
-        match = INSTANCE.match(line)
-        if match:
-            name, model, w, l, m = match.groups()
-            found[name] = Device(name, model, float(w), float(l), int(m))
-        elif line.startswith("X"):
-            raise SplitError(f"cannot read the device line: {line}")
-    return found
+    return {d.name: Device(d.name, d.model, d.finger_um, d.l_um, d.fingers)
+            for d in comparator.parse_devices(comparator.netlist(design))}
 
 
 def units(design, groups=None):
@@ -365,7 +355,7 @@ def cross_check(design, prediction, group, folder, count=SAMPLES, first_seed=FIR
                 log=print):
     """Prediction of one group against the sigma of samples with mismatch in that group alone"""
     check_groups([group])
-    point = runs.Point(corner_named(prediction.corner), prediction.vcm)
+    point = runs.Point(corners.named(prediction.corner), prediction.vcm)
     samples = sample_offsets(design, point, folder, count, first_seed, (group,), jobs, log)
     return crosscheck.Comparison("offset_split", prediction.group_sigma(group), samples.sigma(), "V",
                                  group), samples
@@ -427,13 +417,6 @@ def read_sensitivities(path, design, point):
 
 
 # Command line
-def corner_named(name):
-    try:
-        return crosscheck.corner(name)
-    except crosscheck.CrossCheckError as err:
-        raise SplitError(str(err)) from None
-
-
 def print_split(result, out=print):
     out(f"offset split at {result.corner}, {result.vcm * 1e3:.0f} mV, {result.stage}: "
         f"{result.sigma * 1e3:.2f} mV")
@@ -482,7 +465,7 @@ def main(argv=None):
         design = comparator.load(args.design)
         if args.stage:
             design = design.with_stage(args.stage)
-        point = runs.Point(corner_named(args.corner), args.vcm)
+        point = runs.Point(corners.named(args.corner), args.vcm)
         folder = Path(args.out) / f"{design.input_stage}_{point.tag()}"
         if not args.no_split:
             result = predict_split(design, point, folder, delta=args.delta * 1e-3, jobs=args.jobs)
