@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 DESIGNS := designs/primitives.toml
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/comparator.toml
 
 .PHONY: all devicedata crosscheck comparatorchecks startpoint layout netlists comparator benches geomtest unit signoff test pending sidebyside clean
 
@@ -61,13 +61,18 @@ pending:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
-# The test command: each stage prints its time
+# The test command: each stage prints its wall time and the CPU time of its processes. The
+# shell's own times builtin gives the CPU time, and it must run outside a subshell.
 test:
-	@set -e; for stage in devicedata layout comparator benches unit geomtest signoff pending; do \
+	@set -e; used=0; record=$$(mktemp); \
+	for stage in devicedata layout comparator benches unit geomtest signoff pending; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory PYTHON="$(PYTHON)" $$stage; \
-	  echo "== stage $$stage: $$(( $$(date +%s) - start )) s"; \
-	done
+	  times > $$record; \
+	  total=$$(awk 'NR == 2 {split($$1, u, "m"); split($$2, s, "m"); printf "%d", u[1] * 60 + u[2] + s[1] * 60 + s[2]}' $$record); \
+	  echo "== stage $$stage: $$(( $$(date +%s) - start )) s, $$(( total - used )) s CPU"; \
+	  used=$$total; \
+	done; rm -f $$record
 
 # Draw one device with the finger array and with the kit's generator; not part of test
 sidebyside:

@@ -443,3 +443,42 @@ strip of igm_fingers_p deleted, the test found 4 devices where the design has
      - None. The tap diffusion is the guard ring, and its Metal1 only lowers
        its resistance.
      - The existing ring cases (a one-grid gap in the tap fails).
+
+Open points of the offset and delay benches
+-------------------------------------------
+
+The first sign-off runs of the offset and delay benches on the schematic
+showed two weaknesses of the offset bench as planned and one of the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Weakness
+     - Change
+     - Case and outcome
+   * - A bisection that ends next to an edge of the ramp's interval was taken
+       as an offset outside the interval. It can also be an offset within the
+       last bisection step of the edge, and the nominal cell sits within
+       microvolts of 0 mV, a ramp level.
+     - Where the bisection ends next to an edge, one more step decides at the
+       edge from a reset, and the offset is refused only when that step
+       decides against the ramp. An undecided edge step counts as agreeing.
+     - Before the change, every nominal run at tt, ss_cold and ff_hot printed
+       no offset. After it, every corner prints +0.039 mV. Stand-ins with
+       +0.03 mV (kept) and with a memory that moves the reset decisions out
+       of the interval (refused) are in ``tests/test_comparator_benches.py``.
+   * - The planned cross-check steps the input about the offset in one
+       transient, so each step follows a decision on the other side.
+     - None. The cross-check keeps the streaming order.
+     - With XMP2 10% wider, the -0.2 mV step after the +0.2 mV step decides
+       OUTP. The cell keeps about 0.2 mV of hysteresis after an OUTP
+       decision. The case is a listed expected failure in
+       ``tests/test_offset_check.py``.
+   * - The cell as drawn decides the -1 mV input after three cycles at 1.2 V
+       wrongly at 11 of 21 corners and thresholds, and is slower than 300 ps
+       at ss_hot, and at 0.9 V at ss_cold and fs.
+     - None in the benches. The sizing search (part 3) must mend the
+       recovery and the delay.
+     - The rows stand in ``signoff/pending`` with their figures. The fault
+       tail_halved cannot be caught until the delay item passes.

@@ -12,11 +12,31 @@ from . import netlist
 BENCHES = {
     "pair": "pair.sp.j2",
     "mirror": "mirror.sp.j2",
+    "offset": "offset.sp.j2",
+    "delay": "delay.sp.j2",
+}
+
+# Step and tolerances of the comparator's transients. tests/test_bench_step.py holds
+# them once against a run with a 1 ps step and reltol=1e-4. The delay bench takes 5 ps
+# at most, because at 10 ps its slower sign came out 2.8 ps faster than the fine run.
+TSTEP = 2e-12
+TMAX = 10e-12
+DELAY_TMAX = 5e-12
+OPTIONS = "reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear"
+
+# The comparator benches' values under signoff, which supplies the models, the
+# corner's parameters and the cell. The offset bench bisects the ramp's interval
+# itself in 7 steps: 10 mV / 2^7 = 78 uV.
+COMPARATOR = dict(header="", cell="igm_comparator", options=OPTIONS, tstep=TSTEP, tmax=TMAX,
+                  params={})
+VALUES = {
+    "offset": dict(COMPARATOR, steps=7, widen=0),
+    "delay": dict(COMPARATOR, tmax=DELAY_TMAX),
 }
 
 
 def render(name, **values):
-    return netlist.render(BENCHES[name], **values)
+    return netlist.render(BENCHES[name], **dict(VALUES.get(name, {}), **values))
 
 
 def write_all(build="build", log=print):

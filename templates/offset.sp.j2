@@ -2,7 +2,13 @@ Comparator offset: streaming ramp, bisection at the second decision, confirmatio
 * Written by iguardmatch from offset.sp.j2; do not edit.
 {%- set levels = 13 %}
 {%- set ramp_start, ramp_step = -60e-3, 10e-3 %}
-{%- set steps = 8 %}
+* {{ levels }} ramp cycles, then {{ steps }} bisection steps and 2 confirmations of 2 cycles each,
+* and 2 cycles more where the bisection ends next to an edge of its interval.
+{%- if widen %}
+* The bisection runs over the ramp's interval widened by {{ widen }} of a ramp step each side.
+{%- else %}
+* The bisection runs over the ramp's interval, between the two levels where the decision changed.
+{%- endif %}
 {{ header }}
 * Defaults for a run outside signoff
 .param vdd=1.2 vcm=0.6 tclk=2e-9
@@ -43,6 +49,8 @@ let tstep = {{ tstep }}
 let tmax = {{ tmax }}
 let k = 0
 let t = 0
+let t_bisect = 0
+let t_confirm = 0
 let previous = 0
 let first = 0
 let d = 0
@@ -57,7 +65,10 @@ let plus = 0
 let minus = 0
 let offset = 0
 let offset_mv = 0
-let edge = 0
+let edge_low = 0
+let edge_high = 0
+let at_edge = 0
+let expected = 0
 let confirmed = 0
 
 op
@@ -90,8 +101,10 @@ echo ramp_changes = $&changes
 * The decision must go from OUTN to OUTP exactly once inside the ramp
 if changes eq 1
   if first eq 0
-    let low = {{ ramp_start }} + (cross - 1.5) * {{ ramp_step }}
-    let high = low + 2 * {{ ramp_step }}
+    let low = {{ ramp_start }} + (cross - 1 - {{ widen }}) * {{ ramp_step }}
+    let high = low + {{ 1 + 2 * widen }} * {{ ramp_step }}
+    let offset_mv = low * 1e3
+    echo interval_low_mv = $&offset_mv
   else
     let bad = 1
   end
@@ -102,7 +115,8 @@ end
 * Bisection: alterparam, reset and two cycles, second decision
 alterparam ramp = 0
 let span = 2 * period
-let t = span - 50p
+let t_bisect = span - 50p
+let t_confirm = span - 50p
 let k = 0
 while k < {{ steps }}
   if bad eq 0
@@ -111,7 +125,7 @@ while k < {{ steps }}
     reset
     tran $&tstep $&span 0 $&tmax
     let out = v(outp) - v(outn)
-    meas tran decision find out at=$&t
+    meas tran decision find out at=$&t_bisect
     if decision gt 0
       let high = mid
     else
@@ -121,15 +135,44 @@ while k < {{ steps }}
   let k = k + 1
 end
 
-* The bisection must not end at an edge of the ramp's interval
+* The bisection must not leave the ramp's interval. Where it ends next to an edge, a
+* step at the edge itself, from a reset, must not decide against the ramp's level
+* there, or the offset lies outside the interval. An end next to an edge alone says
+* nothing, because a level can lie within the last step of the offset, and an edge
+* step left undecided (outputs within half the supply) has the offset at the edge.
 if bad eq 0
   let offset = (low + high) / 2
-  let edge = {{ ramp_start }} + (cross - 1.5) * {{ ramp_step }}
-  if low eq edge
-    let bad = 1
+  let offset_mv = offset * 1e3
+  echo bisection_mv = $&offset_mv
+  let edge_low = {{ ramp_start }} + (cross - 1 - {{ widen }}) * {{ ramp_step }}
+  let edge_high = edge_low + {{ 1 + 2 * widen }} * {{ ramp_step }}
+  let at_edge = 0
+  if low eq edge_low
+    let at_edge = 1
+    let mid = edge_low
+    let expected = 0
   end
-  if high eq edge + 2 * {{ ramp_step }}
-    let bad = 1
+  if high eq edge_high
+    let at_edge = 1
+    let mid = edge_high
+    let expected = 1
+  end
+  if at_edge eq 1
+    alterparam vin = $&mid
+    reset
+    tran $&tstep $&span 0 $&tmax
+    let out = v(outp) - v(outn)
+    meas tran decision find out at=$&t_bisect
+    echo edge_decision = $&decision
+    if expected eq 0
+      if decision gt supply / 2
+        let bad = 1
+      end
+    else
+      if decision lt -supply / 2
+        let bad = 1
+      end
+    end
   end
 end
 
@@ -140,15 +183,14 @@ if bad eq 0
   reset
   tran $&tstep $&span 0 $&tmax
   let out = v(outp) - v(outn)
-  meas tran plus find out at=$&t
+  meas tran plus find out at=$&t_confirm
   let mid = offset - 0.1e-3
   alterparam vin = $&mid
   reset
   tran $&tstep $&span 0 $&tmax
   let out = v(outp) - v(outn)
-  meas tran minus find out at=$&t
+  meas tran minus find out at=$&t_confirm
   let confirmed = (plus gt 0) and (minus lt 0)
-  let offset_mv = offset * 1e3
   echo offset_mv = $&offset_mv
   echo confirmed = $&confirmed
 end

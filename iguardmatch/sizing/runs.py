@@ -3,13 +3,19 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import comparator, netlist, spicerun
+from .. import benches, comparator, netlist, spicerun
 from . import corners
 
-# Step and tolerances of the comparator transients
-TSTEP = 2e-12
-TMAX = 10e-12
-OPTIONS = "reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear"
+# Step and tolerances of the comparator transients: those of the sign-off benches
+TSTEP = benches.TSTEP
+TMAX = benches.TMAX
+OPTIONS = benches.OPTIONS
+
+# The sizing runs bisect over the ramp's interval widened by half a ramp step each
+# side, in 8 steps (20 mV / 2^8 = 78 uV), so that a sample whose streaming and reset
+# decisions part by a few millivolts still gives an offset for the statistics. The
+# sign-off bench bisects the ramp's interval alone in 7 steps and prints no offset then.
+SIZING_OFFSET = dict(steps=8, widen=0.5)
 
 
 class RunError(RuntimeError):
@@ -76,7 +82,7 @@ def run(design, point, folder, template, expect=(), **values):
 
 def offset(design, point, folder):
     """Offset in mV at the second decision after a reset, and whether it was confirmed."""
-    figures = run(design, point, folder, "offset.sp.j2", expect=("ramp_changes",))
+    figures = run(design, point, folder, "offset.sp.j2", expect=("ramp_changes",), **SIZING_OFFSET)
     if "offset_mv" not in figures:
         raise RunError(f"{point.tag()}: the offset run printed no offset "
                        f"({figures['ramp_changes']:.0f} decision changes in the ramp)")

@@ -3,7 +3,7 @@ design = "igm_comparator"
 stage = "split_tail"
 corner = "tt"
 vcm = 0.6
-fingerprint = "c4f934ebd46b28011e475fa9487fae0cb21478fca33e51ba0907669cc5ea2b9d"
+fingerprint = "e8cad2e25dea4fbf5a78a3e79f31fe296e9c7ea6d680b63c3be4029c23c7a54b"
 
 [[sensitivity]]
 group = "input_pair"

@@ -12,9 +12,11 @@ substrate and n-well guard rings, the differential pair (interdigitated, or
 common centroid in one or two rows) and the current mirror (1:N, with an
 optional cascode row). The user guide's page Primitives describes every
 generator and its parameters. The comparator's schematic is drawn, with
-either input stage (the split-tail stage or the plain NMOS pair), but its
-layout and its signoff benches are not, and each of its rows stands in
-`signoff/pending`.
+either input stage (the split-tail stage or the plain NMOS pair), and its
+offset and delay benches run under signoff on that schematic at every corner.
+Its layout and its energy, kickback and noise benches are not built yet, so
+each of its rows stands in `signoff/pending`. The user guide's page
+"Comparator benches" describes the benches and gives their figures.
 
 The sizing code of the comparator has begun. It reads the kit's mismatch
 coefficients at run time, sweeps sg13_lv_nmos and sg13_lv_pmos into
@@ -138,6 +140,11 @@ input and prints the output over twice the reference, less one, in percent,
 as `error_pct` and `error_cascode_pct`. The stand-in tests run both benches on
 behavioural cells with a known imbalance under ngspice.
 
+The comparator's offset bench (offset.sp) prints `offset_mv` and `confirmed`,
+and its delay bench (delay.sp) prints `delay_ps` and `correct`. Their stand-in
+is a behavioural comparator with a set offset, delays, memory and first
+decision, in `tests/cases/comparator_standin.sp`.
+
     python -m iguardmatch.balance NETLIST CELL DA DB    # drain capacitance balance
     python3 scripts/side_by_side.py                      # finger array beside the kit's generator
 
@@ -154,5 +161,8 @@ which is copied from the shared lock with
 
 and lists the primitive cells with resistance and capacitance extraction
 (`parasitics = "rc"`), the pair and mirror benches, and the faults.
+`signoff/comparator.toml` does the same for the comparator, which has no
+layout yet, so each of its rows is held on the schematic as the item
+ROW/schematic.
 Each fault is a patch in `tests/faults/` that signoff applies to a copy of the
 project before it rebuilds the layout.

@@ -1,0 +1,204 @@
+# Comparator benches
+
+The offset and delay rows of the comparator rest on two testbenches. `make
+benches` renders them from `templates/offset.sp.j2` and `templates/delay.sp.j2`
+into `build/benches/offset.sp` and `build/benches/delay.sp`. Each deck
+instantiates `igm_comparator`, takes its supply from `{vdd}` and its threshold
+from `{vcm}`, and prints its figures as `name = number`. signoff supplies the
+models, temperature, seed and the cell's netlist, so the decks carry none of
+their own. `signoff run signoff/comparator.toml` runs them on the schematic
+netlist (`build/netlist/igm_comparator.spice`) until the layout exists, and
+on the extracted netlist after that, unchanged.
+
+Both benches use the same set-up.
+
+| Item | Value |
+|---|---|
+| INN | `{vcm}`, stiff |
+| CLK | 0 to VDD, 20 ps edges, high in the second half of each 2 ns cycle |
+| IBIAS | 5 uA from VDD |
+| Load | 5 fF on OUTP and on OUTN |
+| Decision | v(OUTP) - v(OUTN), 50 ps before CLK falls |
+| Time step | 2 ps, at most 10 ps (offset) or 5 ps (delay) |
+| Options | reltol=1e-3, abstol=1e-12, vntol=1e-6, Gear integration |
+
+## Offset bench
+
+The offset is the differential input at which the decision changes, taken at
+the second evaluation after a reset, because the first evaluation starts
+from a state that streaming operation never has. The bench finds it in four
+steps:
+
+1. A ramp on INP of 10 mV a cycle from -60 to +60 mV (13 cycles, never reset)
+   finds the two neighbouring levels between which the decision goes from
+   OUTN to OUTP. It must change exactly once.
+2. Seven bisection steps halve that 10 mV interval down to 78 uV. Each step
+   sets the input by `alterparam`, resets, runs two cycles and takes the second
+   decision.
+3. If the bisection ends next to an edge of the interval, one more step
+   decides at the edge itself. It must not decide against the ramp there.
+4. From a reset, two cycles at the offset plus 0.1 mV and two at minus 0.1 mV
+   must give OUTP and OUTN at their second decisions.
+
+The bench prints `offset_mv` and `confirmed` (1 when step 4 holds). It
+prints no offset when the ramp does not change exactly once, or when the edge
+step decides against the ramp, so the row fails on a missing figure. It also
+prints `ramp_changes`, `interval_low_mv`, `bisection_mv` and `edge_decision`
+for diagnosis. A run takes 31 cycles, and 33 with the edge step.
+
+Step 3 is needed because an end next to an edge says only that the offset
+lies within one bisection step of that edge, or beyond it. The nominal cell
+sits within microvolts of 0 mV, which is a ramp level. In a first version
+without step 3, every nominal run at tt, ss_cold and ff_hot, at each of the
+three thresholds, ended next to 0 mV and printed no offset, although the ramp
+had decided OUTN at 0 mV and every bisection step OUTP from 0.078 mV on. With the ramp moved to half a step off
+zero, one of 40 mismatch samples (seed 1, offset 5.04 mV) met the same fate
+at the +5 mV level. Both runs are from `signoff sim` on the schematic at tt.
+The edge step at 0 mV of the nominal cell is left undecided (outputs within
+microvolts of each other), so an undecided edge step counts as agreeing.
+
+### Stand-in
+
+`tests/cases/comparator_standin.sp` is a comparator made of behavioural
+sources, switches and two delay lines, a test circuit only. It samples
+v(INP) - v(INN) against its offset at CLK rising, drives OUTP or OUTN a set
+delay after CLK rises, and drops both when CLK falls. Its parameters are the
+offset, the delay of each output, a memory that moves the offset toward the
+previous decision, and an extra offset at the first decision after a reset.
+`tests/test_comparator_benches.py` runs the rendered benches on it.
+
+| Stand-in | Hand value | Bench |
+|---|---|---|
+| offset +0.73 mV | 0.7421875 mV, confirmed | 0.742187 mV, confirmed = 1 |
+| offset -0.73 mV | -0.7421875 mV, confirmed | -0.742188 mV, confirmed = 1 |
+| offset +0.73 mV, first decision +2 mV | 0.7421875 mV, confirmed | 0.742187 mV, confirmed = 1 |
+| the same, bisection patched to take the first decision | 2.6953125 mV, not confirmed | 2.69531 mV, confirmed = 0 |
+| offset +0.03 mV | 0.0390625 mV after an edge step that decides OUTN | 0.0390625 mV, confirmed = 1 |
+| offset -1 mV, memory 2 mV | ramp sees +1 mV, the reset steps -3 mV, so no offset | no offset, edge step OUTP |
+| offset +70 mV and -70 mV | no change in the ramp, no offset | ramp_changes = 0, no offset |
+
+The hand values follow the bisection by hand. For +0.73 mV the ramp changes
+between 0 and +10 mV, and the mids 5, 2.5, 1.25, 0.625, 0.9375, 0.78125 and
+0.703125 mV end in [0.703125, 0.78125] mV. The patched copy of the bench is a
+deliberate test bug (`tests/cases/offset_first_decision.patch`) that the test
+applies to a copy of the rendered deck.
+
+## Delay bench
+
+INP sits at 0 V for three cycles and switches, in 20 ps at the CLK falling
+edge, to the threshold plus 1 mV for one cycle, then to 1.2 V for three
+cycles and to the threshold minus 1 mV for one cycle, in one transient of 8
+cycles. The bench prints `correct` (1 when the first 1 mV decision is OUTP
+and the second OUTN). Only then it prints the delay of each sign, from CLK
+rising through VDD/2 to the rising output through VDD/2, and `delay_ps`, the
+larger of the two. A wrong decision prints no delay, so the delay row fails
+on a missing figure.
+
+On the stand-in with delays of 180 ps (OUTP) and 140 ps (OUTN), the bench
+prints 180 and 140 ps and `delay_ps` = 180 ps, and with the delays exchanged,
+140, 180 and 180 ps. A stand-in with a memory of 5 mV decides both 1 mV
+inputs wrongly and prints `correct` = 0 and no delay.
+
+## Time step
+
+`tests/test_bench_step.py` runs both benches on the nominal schematic at tt
+once with the step and options above and once with a 0.5 ps step, at most 1
+ps, and reltol=1e-4, abstol=1e-13 and vntol=1e-7. The offset must agree
+within one bisection step (78 uV) and the delay within 2 ps.
+
+| Bench | Threshold | Chosen step | Fine step |
+|---|---|---|---|
+| offset | 0.6 V | +0.0390625 mV | +0.0390625 mV |
+| delay | 0.9 V | 265.48 ps | 266.43 ps |
+| delay | 0.6 V | no delay (correct = 0) | no delay (correct = 0) |
+
+With at most 10 ps the delay bench gave 263.66 ps, 2.77 ps short of the fine
+run, so it runs at 5 ps. At 0.6 V the cell decides wrongly after full scale
+with either step, and that case stays in the test as an expected failure.
+In these runs the offset bench took 0.13 to 0.20 s of CPU a nanosecond of
+transient on the schematic, the delay bench at its 5 ps step 0.26 to 0.29 s,
+and the fine runs 1.3 to 1.5 s.
+
+## Cross-check by input steps
+
+`iguardmatch/offset_check.py` holds the bench's offset against a second
+simulation. One transient from a reset, never reset again, steps INP to the
+reported offset plus 0.2, minus 0.2, plus 0.5, minus 0.5, plus 1 and minus
+1 mV, two cycles each, and takes each second decision. Every step above the
+offset must give OUTP and every one below OUTN. `tests/test_offset_check.py`
+runs it on the schematic at tt and 0.6 V, with XMP1 and then XMP2 10% wider
+(4.4 um fingers against 4.0 um). These are test cases, not faults.
+
+| Test case | Offset | +0.2 | -0.2 | +0.5 | -0.5 | +1 | -1 (mV) |
+|---|---|---|---|---|---|---|---|
+| XMP1 wider | -4.1016 mV | OUTP | OUTN | OUTP | OUTN | OUTP | OUTN |
+| XMP2 wider | +4.1016 mV | OUTP | OUTP | OUTP | OUTN | OUTP | OUTN |
+
+The offsets have opposite signs, but the -0.2 mV step of the XMP2 case
+decides OUTP, right after the +0.2 mV step. The test stays in as a listed
+expected failure. Probe runs of that case (not kept) put the threshold after
+an OUTP decision 0.20 to 0.25 mV below the bisected offset, and after an
+OUTN decision less than 0.05 mV above it. A constant input 0.2 mV below the
+offset held for 16 cycles never flipped, so this is a memory of the previous
+decision and not a drift. The cell as drawn therefore has about 0.2 mV of
+hysteresis in streaming operation, which the bench's second-decision offset
+does not show.
+
+## Figures at seven corners
+
+These figures are from `signoff run signoff/comparator.toml` on the
+schematic at the commit that adds this page. The offset figures are from
+signoff's `spec/values.csv`. The delays are printed in the run logs of the
+same run, because the delay rows have no value where a decision is wrong.
+A dash is a delay that was not printed because a decision was wrong.
+
+| Corner | Offset 0.3 / 0.6 / 0.9 V (mV) | Confirmed at 0.6 V | Decisions after full scale 0.3 / 0.6 / 0.9 V | Delay 0.3 / 0.6 / 0.9 V (ps) |
+|---|---|---|---|---|
+| tt | +0.039 / +0.039 / +0.039 | 1 | wrong / wrong / right | - / - / 265.5 |
+| ss_cold | +0.039 / +0.039 / +0.039 | 1 | wrong / wrong / right | - / - / 379.8 |
+| ss_hot | +0.039 / +0.039 / +0.039 | 1 | wrong / right / right | - / 333.9 / 332.2 |
+| ff_cold | +0.039 / +0.039 / +0.039 | 1 | wrong / wrong / wrong | - / - / - |
+| ff_hot | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 195.9 / 197.5 / 199.0 |
+| sf | +0.039 / +0.039 / +0.039 | 1 | wrong / wrong / right | - / - / 236.1 |
+| fs | +0.039 / +0.039 / +0.039 | 1 | wrong / right / right | - / 281.2 / 322.9 |
+
+Over 40 mismatch samples (seeds 1 to 40) at tt and 0.6 V the mean offset is
+-0.29 mV and the sigma 4.25 mV, and every sample is confirmed. Every wrong
+decision is the -1 mV one after three cycles at 1.2 V, which goes to OUTP.
+At ss_cold and 0.3 V the +1 mV decision after 0 V is left unresolved as
+well. Every nominal offset is +0.039 mV, the middle of the last bisection
+step above 0 mV, after an edge step left undecided at 0 mV.
+
+| Row | Limit | On the schematic |
+|---|---|---|
+| offset_systematic | within +-1 mV | met at every corner |
+| offset_systematic_threshold_range | within +-1 mV | met at every corner |
+| offset_mean | within +-1 mV | -0.29 mV |
+| offset_sigma | at most 5 mV | 4.25 mV |
+| offset_sigma_stretch | at most 3 mV | 4.25 mV, missed |
+| offset_confirmed, offset_confirmed_mismatch | 1 | met |
+| delay | at most 300 ps | missed: 4 corners wrong, ss_hot 333.9 ps |
+| delay_threshold_range | at most 300 ps | missed: 7 of 14 wrong, up to 379.8 ps |
+| decision_after_full_scale | 1 | missed: 11 of 21 wrong |
+
+Every row stays open until the layout exists, and the missed schematic items
+stand in `signoff/pending` with these figures. The sizing search (part 3)
+must mend the recovery after full scale and the delay at the slow corners.
+
+## Faults
+
+| Fault | Patch | Must fail | Outcome |
+|---|---|---|---|
+| preamp_input_wider | XMP1 15% wider (4.6 um fingers) | offset_systematic | caught, -4.41 to -7.62 mV over the corners |
+| tail_halved | first-stage clocked tail 0.5 um instead of 1.0 um | delay | miss, because the delay item already fails on the clean cell |
+
+On a patched copy (`signoff sim` of the delay bench) the halved tail raised
+the delay at 0.6 V at fs from 281.2 to 307.4 ps, at ss_hot from 333.9 to
+379.0 ps and at ff_hot from 197.5 to 230.4 ps, and left the same corners
+deciding wrongly. The fault stays listed as a miss in `signoff/pending`.
+
+## Run time
+
+The whole comparator sign-off (spec and faults, 68 offset runs and 35 delay
+runs) took 145 s on 8 cores and 958 s of CPU, or about 0.19 s of CPU a
+nanosecond of transient with signoff's own work included.
