@@ -147,7 +147,7 @@ does not show.
 ## Figures at seven corners
 
 These figures are from `signoff run signoff/comparator.toml` on the
-schematic at the commit that adds this page. The offset figures are from
+schematic at commit 85a626f. The offset figures are from
 signoff's `spec/values.csv`. The delays are printed in the run logs of the
 same run, because the delay rows have no value where a decision is wrong.
 A dash is a delay that was not printed because a decision was wrong.
