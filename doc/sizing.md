@@ -249,7 +249,7 @@ parameters:
 
 | Deck | What it prints |
 |---|---|
-| offset.sp | the offset at the second decision after a reset: a streaming ramp of 10 mV a cycle over +-60 mV, then 8 bisection steps of alterparam, reset and two cycles over the ramp's interval widened by half a step each side (78 uV), then a confirmation 0.1 mV either side |
+| offset.sp | the offset at the second decision after a reset: a streaming ramp of 10 mV a cycle over +-60 mV, then 8 bisection steps of alterparam, reset and two cycles over the ramp's interval widened by half a step each side (78 uV), a step at the edge where the bisection ends next to one, then a confirmation 0.1 mV either side |
 | delay.sp | both 1 mV decisions after three cycles at the opposite full scale, switched 20 ps long at the CLK falling edge, and the slower delay from CLK to the rising output, both through VDD/2 |
 | kickback_step.sp | the peak deviation of INN from the threshold, INN fed through 10 kohm with 200 fF, INP stepping through the streaming pattern |
 | recovery.sp | AN - AP at the CLK edge of the first 1 mV cycle after full scale, and settled |
@@ -259,7 +259,10 @@ parameters:
 The ramp's interval is widened because the ramp decides in streaming, with
 the previous cycle's residue, and the bisection after a reset: in the nominal
 cell the ramp changed between 0 and +10 mV while the bisection found
--0.04 mV, at the interval's edge. The decks step at most 10 ps with
+-0.04 mV, at the interval's edge. The sign-off bench keeps the ramp's
+interval and decides a step at the edge instead (see the page "Comparator
+benches"). The sizing deck is rendered from the same template and does both.
+The decks step at most 10 ps with
 `reltol=1e-3` and Gear integration. A unit test shows the offset deck
 following a source in series with an input gate: +5 mV on INP's device and
 -3 mV on INN's moved the offset by +5 and +3 mV within 0.1 mV.
