@@ -1,6 +1,8 @@
 # iguardmatch build and test
 
 PYTHON ?= python3
+# ngspice workers of the parallel targets
+JOBS ?= $(shell nproc)
 DESIGNS := designs/primitives.toml
 CONFIGS := signoff/primitives.toml signoff/comparator.toml
 
@@ -10,7 +12,7 @@ all: devicedata layout comparator benches
 
 # Sweep the kit's 1.2 V devices at every corner into operating-point tables
 devicedata:
-	$(PYTHON) -m iguardmatch.sizing.devicedata --out build/devicedata
+	$(PYTHON) -m iguardmatch.sizing.devicedata --out build/devicedata --jobs $(JOBS)
 
 # Compare each sizing prediction with ngspice at one point; make test runs the same in its unit tests
 crosscheck: devicedata
@@ -19,14 +21,14 @@ crosscheck: devicedata
 
 # The comparator's predictions against ngspice: kickback, offset split, recovery, delay, energy
 comparatorchecks: devicedata
-	$(PYTHON) -m iguardmatch.sizing.kickback --tables build/devicedata --out build/crosscheck/kickback
-	$(PYTHON) -m iguardmatch.sizing.offset_split --check --out build/crosscheck/offset_split
+	$(PYTHON) -m iguardmatch.sizing.kickback --tables build/devicedata --out build/crosscheck/kickback --jobs $(JOBS)
+	$(PYTHON) -m iguardmatch.sizing.offset_split --check --out build/crosscheck/offset_split --jobs $(JOBS)
 	$(PYTHON) -m iguardmatch.sizing.dynamics --tables build/devicedata --out build/crosscheck/dynamics
 	$(PYTHON) -m iguardmatch.sizing.energy --tables build/devicedata --out build/crosscheck/energy
 
 # Figures of the sizing search's starting point for both input stages; not part of test
 startpoint:
-	$(PYTHON) -m iguardmatch.sizing.startpoint --out build/startpoint
+	$(PYTHON) -m iguardmatch.sizing.startpoint --out build/startpoint --jobs $(JOBS)
 
 # Write every netlist and layout from source
 layout:

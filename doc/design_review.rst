@@ -103,7 +103,7 @@ rows stand as open items in ``signoff/pending`` until they are built.
        target of 120 fJ at ff_hot.
      - Partly built. The energy prediction counts the supply, the bias, the
        clock pin and the cell's own clock inverter, and agrees with a
-       simulated cycle at ff_hot within 15% (189.1 against 184.5 fJ,
+       simulated cycle at ff_hot within 15% (189.7 against 184.5 fJ,
        ``tests/test_sizing_energy.py``). The energy row comes with its
        signoff bench.
    * - 8

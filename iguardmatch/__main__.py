@@ -11,17 +11,34 @@ from .layout.rules import RuleError
 
 def build(args):
     out = Path(args.build)
-    designs = cells.load(args.designs)
+    try:
+        designs, refusals = cells.load(args.designs), []
+    except cells.RefusedCells as err:
+        designs, refusals = err.designs, err.refusals
     chosen = [d for d in designs if not args.cells or d.name in args.cells]
-    unknown = set(args.cells or []) - {d.name for d in designs}
+    unknown = set(args.cells or []) - {d.name for d in designs} - {n for n, _ in refusals}
     if unknown:
         raise GeometryError(f"no such cell in {args.designs}: {', '.join(sorted(unknown))}")
+
+    # Refusals of the cells asked for, and of entries without a name
+    refused = [(name, err) for name, err in refusals
+               if not args.cells or name in args.cells or name is None]
+
     (out / "netlist").mkdir(parents=True, exist_ok=True)
     for design in chosen:
         print(f"build {design.name}", flush=True)
         (out / "netlist" / f"{design.name}.spice").write_text(design.netlist)
         if not args.netlists_only:
             magic.write_cell(design.layout, out)
+
+    # Report the refused cells once the others are built
+    for _, err in refused:
+        print(f"error: {err}", file=sys.stderr)
+    if refused:
+        names = ", ".join(name or "an entry without a name" for name, _ in refused)
+        print(f"error: {len(refused)} of {len(chosen) + len(refused)} cells refused, "
+              f"not built: {names}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -569,16 +569,25 @@ def design_jobs(path, names, gds_dir):
     """Checks of the design file's cells, or of those named; returns the jobs and the
     count of failures found on the way."""
     from .layout import cells
+    refusals = []
     try:
         designs = cells.load(path)
+    except cells.RefusedCells as err:
+        designs, refusals = err.designs, err.refusals
     except (OSError, ValueError) as err:
         print(f"FAIL {path}: {err}", flush=True)
         return [], 1
     failed = 0
-    known = {d.name for d in designs}
+    known = {d.name for d in designs} | {name for name, _ in refusals}
     for name in names:
         if name not in known:
             print(f"FAIL {name}: {path} has no design entry for this cell", flush=True)
+            failed += 1
+
+    # Cells that their generators refuse, among those asked for
+    for name, err in refusals:
+        if not names or name in names or name is None:
+            print(f"FAIL {path}: {err}", flush=True)
             failed += 1
     jobs = []
     for d in designs:

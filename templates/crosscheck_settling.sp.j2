@@ -3,14 +3,23 @@ Diode-loaded node, small current step
 .lib cornerMOSlv.lib mos_{{ process }}
 .temp {{ temp }}
 
-* PMOS diode load fed by the stage's current
-xload out out vdd vdd sg13_lv_pmos w={{ wp }}u l={{ lp }}u ng=1
+* Diode load fed by the stage's current, a PMOS from the supply or an NMOS to ground
+{%- if polarity < 0 %}
+xload out out vdd vdd {{ device }} w={{ w }}u l={{ l }}u ng=1
 ibias out 0 {{ current }}
+{%- else %}
+xload out out 0 0 {{ device }} w={{ w }}u l={{ l }}u ng=1
+ibias vdd out {{ current }}
+{%- endif %}
 cload out 0 {{ load }}
 vsupply vdd 0 {{ vdd }}
 
-* Step of extra sink current
+* Step of extra diode current
+{%- if polarity < 0 %}
 istep out 0 pwl(0 0 {{ start }} 0 {{ start + rise }} {{ step_current }})
+{%- else %}
+istep vdd out pwl(0 0 {{ start }} 0 {{ start + rise }} {{ step_current }})
+{%- endif %}
 
 .control
 tran {{ step }} {{ stop }}

@@ -13,8 +13,8 @@ vgs g 0 0
 vds d 0 0
 {%- endif %}
 
-* One device a length
-{%- for length in lengths %}
+* One single-finger device a width and length
+{%- for width, length in sizes %}
 xm{{ loop.index }} d g 0 0 {{ device }} w={{ width }}u l={{ length }}u ng=1
 {%- endfor %}
 

@@ -51,6 +51,7 @@ def test_every_device_at_every_corner_of_the_limits_file(tables):
             table = devicedata.table(tables, device, name)
             assert (table.device, table.corner) == (device, name)
             assert table.lengths == devicedata.LENGTHS_UM
+            assert table.widths == devicedata.WIDTHS_UM
 
 
 def test_every_table_says_generated(tables):
@@ -98,10 +99,10 @@ def test_negative_pmos_current_fails():
     vgs, vds = devicedata.grid(devicedata.VGS_SWEEP), devicedata.grid(devicedata.VDS_SWEEP)
     steps = [(d, g) for d in vds for g in vgs]
     columns = {"v(g)": [-g for _, g in steps], "v(d)": [-d for d, _ in steps]}
-    for index in range(1, len(devicedata.LENGTHS_UM) + 1):
+    for index in range(1, len(devicedata.SIZES) + 1):
         for variable in devicedata.VARIABLES:
             columns[devicedata.vector(PMOS, index, variable)] = [1e-15] * len(steps)
-    assert len(devicedata.tabulate(columns, PMOS)) == len(steps) * len(devicedata.LENGTHS_UM)
+    assert len(devicedata.tabulate(columns, PMOS)) == len(steps) * len(devicedata.SIZES)
     columns[devicedata.vector(PMOS, 3, "ids")][5] = -1e-6
     with pytest.raises(DeviceDataError, match="not positive"):
         devicedata.tabulate(columns, PMOS)
@@ -119,7 +120,9 @@ def test_missing_table_fails(tmp_path):
     ("dropped_column.csv", "columns missing: gm_id"),
     ("no_generated_line.csv", "first line"),
     ("ragged.csv", "ragged grid"),
+    ("ragged_widths.csv", "ragged grid: W = 2 um has another list of lengths"),
     ("empty.csv", "no rows"),
+    ("old_format.csv", "no w_um column"),
 ])
 def test_garbled_table_fails(name, message):
     with pytest.raises(DeviceDataError, match=message) as caught:
@@ -313,3 +316,72 @@ def test_between_at_a_swept_length_reads_the_table(two_lengths):
 def test_between_outside_the_swept_lengths_is_refused(two_lengths, length):
     with pytest.raises(DeviceDataError, match="outside the swept lengths"):
         two_lengths.between(length, 1.2, 1.2)
+
+
+# Lookups at other widths
+
+@pytest.fixture(scope="module")
+def two_widths():
+    return devicedata.table(CASES / "two_widths", NMOS, "tt")
+
+
+def direct_vgs(folder, device, corner_name, w_um, l_um, vds, id_per_um):
+    """The vgs at which one finger of w_um carries id_per_um, from its own DC sweep."""
+    corner = corners.named(corner_name)
+    folder = spicerun.kit_folder(folder)
+    deck = folder / "vgs_at_density.sp"
+    deck.write_text(netlist.environment(CASES).get_template("vgs_at_density.sp.j2").render(
+        device=device, process=corner.process, temp=corner.temp, pmos=device == PMOS,
+        width=f"{w_um:g}", length=f"{l_um:g}", vds=f"{vds:g}", current=f"{id_per_um * w_um:.6e}"))
+    return spicerun.run(deck, folder, expect=("vgs_at",), kit=True)["vgs_at"]
+
+
+def test_the_tables_hold_one_to_eight_microns():
+    assert {1.0, 2.0, 4.0, 8.0} <= set(devicedata.WIDTHS_UM)
+    assert devicedata.WIDTHS_UM == tuple(sorted(devicedata.WIDTHS_UM))
+
+
+def test_every_lookup_defaults_to_one_micron(tables):
+    table = nmos_tt(tables)
+    assert table.point(**BIAS) == table.point(**BIAS, w_um=1.0)
+    assert table.between(0.4, 0.6, 0.6) == table.between(0.4, 0.6, 0.6, w_um=1.0)
+    assert table.at_density(0.13, 0.6, 1e-6) == table.at_density(0.13, 0.6, 1e-6, w_um=1.0)
+    assert table.at_gmid(0.13, 0.6, 12) == table.at_gmid(0.13, 0.6, 12, w_um=1.0)
+
+
+def test_width_between_swept_ones_is_linear_in_log_width(two_widths):
+    # W = 2 um lies halfway from 1 to 4 um in log W, two thirds of the way in 1/W
+    point = two_widths.point(0.5, 1.2, 1.2, w_um=2.0)
+    assert point["id_per_um"] == pytest.approx(2.25e-6, rel=1e-9)
+    assert point["gm_id"] == pytest.approx(6.5, rel=1e-9)
+    assert point["cg_per_um"] == pytest.approx(1.3e-15, rel=1e-9)
+    assert point["cd_per_um"] == pytest.approx(7.5e-16, rel=1e-9)
+    assert two_widths.between(0.5, 1.2, 1.2, w_um=4.0)["id_per_um"] == pytest.approx(1.5e-6, rel=1e-12)
+    assert two_widths.at_density(0.5, 1.2, 2.25e-6, w_um=2.0)["vgs"] == pytest.approx(1.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("w_um", [0.5, 0.999, 8.001, 16.0, float("nan")])
+@pytest.mark.parametrize("lookup", [
+    lambda table, w_um: table.point(0.13, 0.6, 0.6, w_um=w_um),
+    lambda table, w_um: table.between(0.4, 0.6, 0.6, w_um=w_um),
+    lambda table, w_um: table.at_density(0.13, 0.6, 1e-6, w_um=w_um),
+    lambda table, w_um: table.at_gmid(0.13, 0.6, 12, w_um=w_um),
+    lambda table, w_um: table.density_range(0.13, 0.6, w_um=w_um),
+    lambda table, w_um: table.gmid_range(0.13, 0.6, w_um=w_um),
+])
+def test_width_outside_the_axis_is_refused(tables, lookup, w_um):
+    with pytest.raises(DeviceDataError, match=r"outside the swept widths \(1, 2, 4, 8 um\)"):
+        lookup(nmos_tt(tables), w_um)
+
+
+@pytest.mark.parametrize("l_um, id_per_um, w_um", [(1.0, 0.32e-6, 8.0), (0.5, 2.5e-6, 8.0),
+                                                   (0.5, 2.5e-6, 5.5)])
+def test_wide_nmos_vgs_matches_a_direct_run(tables, l_um, id_per_um, w_um):
+    table = nmos_tt(tables)
+    wide = table.at_density(l_um, 0.6, id_per_um, w_um=w_um)["vgs"]
+    narrow = table.at_density(l_um, 0.6, id_per_um)["vgs"]
+    direct = direct_vgs(tables / "direct" / f"l{l_um:g}_w{w_um:g}", NMOS, "tt", w_um, l_um, 0.6,
+                        id_per_um)
+    print(f"W = {w_um:g} um, L = {l_um:g} um at {id_per_um * 1e6:g} uA/um: table {wide * 1e3:.1f} mV, "
+          f"direct run {direct * 1e3:.1f} mV, 1 um table {narrow * 1e3:.1f} mV")
+    assert wide == pytest.approx(direct, abs=5e-3)

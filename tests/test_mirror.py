@@ -48,9 +48,7 @@ def make_pair(**changes):
     (dict(dummies=0), "needs at least one dummy at each end of every row, not 0"),
     (dict(shield=295), "the outer buses must be at least as tall as the inner ones (300 nm), "
                        "not 295 nm"),
-    (dict(fingers=2, ratio=1), "1 reference and 1 output units cannot share a centroid in one "
-                               "row, because both counts are odd; give the reference an even "
-                               "number of units, for example 4 fingers"),
+    (dict(fingers=1, ratio=1), "give the reference an even finger count, for example 2 fingers"),
     (dict(order="ORX"), "order 'ORX' must hold only the letters R and O"),
     (dict(order="oro"), "order 'oro' must hold only the letters R and O"),
     (dict(order="OR"), "order OR gives 2 fingers to the reference and 2 to the output, "
@@ -87,7 +85,9 @@ def test_order_apart_accepted_interdigitated():
     assert symbols(p.layout_rows()[0]) == "|RR.OO.OO|"
 
 
-@pytest.mark.parametrize("fingers, ratio", [(2, 1), (2, 3), (6, 1), (1, 1), (3, 1), (1, 3)])
+# Sizes of two-finger units that once were refused, (2, 1), (2, 3) and (6, 1), are now
+# drawn in one-finger units; tests/test_repairs_layout.py holds them
+@pytest.mark.parametrize("fingers, ratio", [(1, 1), (3, 1), (1, 3)])
 def test_named_finger_count_is_accepted(fingers, ratio):
     print(f"centroid of {fingers} fingers at 1:{ratio}, then the count its refusal names")
     with pytest.raises(MirrorError, match="cannot share a centroid") as err:

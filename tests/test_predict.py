@@ -40,24 +40,37 @@ def test_mirror_ratio_sigma_is_the_same_either_way_round():
 
 
 def test_regeneration_tau():
-    # 20 fF over 100 uS + 50 uS
-    assert predict.regeneration_tau(20e-15, 100e-6, 50e-6) == pytest.approx(133.33e-12, rel=1e-4)
+    # 20 fF over 100 uS + 60 uS of gm less 6 uS + 4 uS of gds
+    assert predict.regeneration_tau(20e-15, 100e-6, 60e-6, 6e-6, 4e-6) == pytest.approx(133.33e-12, rel=1e-4)
 
 
 def test_settling_tau_and_residue():
-    # 15 fF over 30 uS, then a 0.6 V step after 2.3026 tau leaves a tenth
-    tau = predict.settling_tau(15e-15, 30e-6)
+    # 15 fF over 27 uS of gm and 3 uS of gds, then a 0.6 V step after 2.3026 tau leaves a tenth
+    tau = predict.settling_tau(15e-15, 27e-6, 3e-6)
     assert tau == pytest.approx(500e-12, rel=1e-12)
     assert predict.residue(0.6, tau, math.log(10) * tau) == pytest.approx(0.06, rel=1e-9)
     assert predict.residue(-0.6, tau, 0) == -0.6
 
 
+def test_output_conductance_slows_the_latch_and_speeds_the_diode():
+    assert predict.regeneration_tau(20e-15, 100e-6, 60e-6, 6e-6, 4e-6) > predict.regeneration_tau(
+        20e-15, 100e-6, 60e-6, 0, 0)
+    assert predict.settling_tau(15e-15, 27e-6, 3e-6) < predict.settling_tau(15e-15, 27e-6, 0)
+
+
+def test_a_latch_whose_output_conductance_outweighs_its_gm_is_refused():
+    with pytest.raises(PredictionError, match="does not regenerate"):
+        predict.regeneration_tau(20e-15, 10e-6, 10e-6, 15e-6, 6e-6)
+
+
 @pytest.mark.parametrize("call", [
     lambda: predict.pair_offset_sigma(MISMATCH, 4, 0.5, 0),
     lambda: predict.mirror_ratio_sigma(MISMATCH, (2, 1, 1), (4, 1, 1), -1),
-    lambda: predict.regeneration_tau(0, 1e-4, 1e-4),
-    lambda: predict.regeneration_tau(20e-15, 1e-4, float("nan")),
-    lambda: predict.settling_tau(15e-15, 0),
+    lambda: predict.regeneration_tau(0, 1e-4, 1e-4, 1e-6, 1e-6),
+    lambda: predict.regeneration_tau(20e-15, 1e-4, float("nan"), 1e-6, 1e-6),
+    lambda: predict.regeneration_tau(20e-15, 1e-4, 1e-4, -1e-6, 1e-6),
+    lambda: predict.settling_tau(15e-15, 0, 1e-6),
+    lambda: predict.settling_tau(15e-15, 30e-6, float("inf")),
     lambda: predict.residue(0.6, 0, 1e-9),
     lambda: predict.residue(0.6, 1e-9, -1e-12),
     lambda: predict.residue(float("inf"), 1e-9, 1e-9),

@@ -40,14 +40,13 @@ def predictions(lookup, corner, swapped=False):
     nmos, pmos = crosscheck.latch_points(lookup, latch, corner.vdd)
     if swapped:
         vm, _, _ = crosscheck.metastable_point(lookup(NMOS), lookup(PMOS), latch.wn, latch.wp, latch.l, corner.vdd)
-        nmos = lookup(PMOS).point(latch.l, vm, vm)
-        pmos = lookup(NMOS).point(latch.l, corner.vdd - vm, corner.vdd - vm)
+        nmos = lookup(PMOS).point(latch.l, vm, vm, w_um=latch.wn)
+        pmos = lookup(NMOS).point(latch.l, corner.vdd - vm, corner.vdd - vm, w_um=latch.wp)
     return {
         "pair_offset": crosscheck.predict_pair_offset(lookup, crosscheck.PairPoint(), nmos_mismatch),
         "mirror_ratio": crosscheck.predict_mirror_ratio(lookup, crosscheck.MirrorPoint(), nmos_mismatch),
         "regeneration": crosscheck.predict_regeneration(latch, nmos, pmos),
-        "settling": crosscheck.predict_settling(lookup, crosscheck.SettlingPoint(),
-                                                load_device=NMOS if swapped else PMOS),
+        "settling": crosscheck.predict_settling(lookup, crosscheck.SettlingPoint(device=NMOS if swapped else PMOS)),
     }
 
 
@@ -91,6 +90,62 @@ def test_short_pmos_pair_agrees_only_with_its_own_coefficients(lookup, short_pai
     result = Comparison("pair_offset", prediction, simulation, "V")
     print(f"short PMOS pair with {device} coefficients: ratio {result.ratio:.3f}")
     assert result.agrees is agrees
+
+
+@pytest.fixture(scope="module")
+def pmos_mirror(corner, tmp_path_factory):
+    print("simulating the PMOS mirror")
+    return crosscheck.simulate_mirror_ratio(crosscheck.PMOS_MIRROR, corner, tmp_path_factory.mktemp("pmos_mirror"),
+                                            samples=crosscheck.PMOS_MIRROR_SAMPLES, seed=crosscheck.SEED)
+
+
+@pytest.mark.parametrize("table, coefficients, agrees", [("own", PMOS, True), (NMOS, PMOS, False),
+                                                         ("own", NMOS, False)])
+def test_pmos_mirror_agrees_only_with_its_own_data(lookup, pmos_mirror, table, coefficients, agrees):
+    # Hand the other device's table over whatever device is asked for
+    tables = lookup if table == "own" else lambda device: lookup(table)
+    prediction = crosscheck.predict_mirror_ratio(tables, crosscheck.PMOS_MIRROR, kit.read_mismatch(coefficients))
+    result = Comparison("mirror_ratio", prediction, pmos_mirror, "1")
+    print(f"PMOS mirror with the {table} table and {coefficients} coefficients: prediction "
+          f"{result.prediction:.4g}, simulation {result.simulation:.4g}, ratio {result.ratio:.3f}")
+    assert result.agrees is agrees
+
+
+# Time constants at tt, the latch at ss_cold and an NMOS diode at ff_hot
+# With the output conductance counted, each reads within this fraction of its simulation
+TIME_CONSTANT_ERROR = 0.05
+SLOW, FAST = crosscheck.SLOW_LATCH_CORNER, crosscheck.FAST_SETTLING_CORNER
+
+
+@pytest.fixture(scope="module")
+def other_corners(tables, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("corners")
+    print(f"simulating the latch at {SLOW} and the NMOS diode at {FAST}")
+    return {("regeneration", SLOW): crosscheck.simulate_regeneration(crosscheck.LatchPoint(), crosscheck.corner(SLOW),
+                                                                     folder / "latch"),
+            ("settling", FAST): crosscheck.simulate_settling(crosscheck.FAST_NMOS_SETTLING, crosscheck.corner(FAST),
+                                                             folder / "settling")}
+
+
+def time_constant(tables, name, corner_name):
+    here = crosscheck.corner(corner_name)
+    lookup = crosscheck.table_source(tables, here.name)
+    if name == "regeneration":
+        point = crosscheck.LatchPoint()
+        return crosscheck.predict_regeneration(point, *crosscheck.latch_points(lookup, point, here.vdd))
+    point = crosscheck.FAST_NMOS_SETTLING if corner_name == FAST else crosscheck.SettlingPoint()
+    return crosscheck.predict_settling(lookup, point)
+
+
+@pytest.mark.parametrize("name, corner_name", [("regeneration", "tt"), ("regeneration", SLOW), ("settling", "tt"),
+                                               ("settling", FAST)])
+def test_time_constant_reads_within_a_few_percent(tables, simulated, other_corners, name, corner_name):
+    simulation = simulated[name] if corner_name == "tt" else other_corners[(name, corner_name)]
+    result = Comparison(name, time_constant(tables, name, corner_name), simulation, "s")
+    print(f"{name} at {corner_name}: prediction {result.prediction * 1e12:.1f} ps, simulation "
+          f"{result.simulation * 1e12:.1f} ps, ratio {result.ratio:.3f}")
+    assert result.agrees
+    assert abs(result.ratio - 1) <= TIME_CONSTANT_ERROR
 
 
 # Tolerance edges

@@ -341,9 +341,10 @@ def test_the_residue_explains_the_wrong_decision_at_tt(checks):
 
 # Listed misses at the other cross-check's point, from the same runs
 
-@pytest.mark.xfail(strict=True, reason="at ss_cold 0.9 V the prediction leaves 5.4 mV where the run "
-                   "leaves 2.0 mV (ratio 2.7): the common level during the pulse falls below the "
-                   "predicted one and the NMOS switch, the only one conducting there, grows strongly")
+@pytest.mark.xfail(strict=True, raises=DynamicsError,
+                   reason="at ss_cold 0.9 V the input device has 104.9 mV across it at the threshold, "
+                   "below 2 / (gm/ID) of its 4 um finger (105.5 mV), so the prediction refuses the "
+                   "point as triode where the run leaves 2.0 mV")
 def test_recovery_at_the_delay_point(ss_cold_tables, design, checks):
     check = checks["delay"]
     prediction = dynamics.predict_recovery(ss_cold_tables, design, check.bias)
@@ -353,8 +354,8 @@ def test_recovery_at_the_delay_point(ss_cold_tables, design, checks):
     assert result.agrees
 
 
-@pytest.mark.xfail(strict=True, reason="the settled delay at tt 0.6 V is predicted 271 ps against 214 ps "
-                   "(ratio 1.27): the regeneration term, 172 ps, stands for a hand-over that overlaps "
+@pytest.mark.xfail(strict=True, reason="the settled delay at tt 0.6 V is predicted 283 ps against 214 ps "
+                   "(ratio 1.32): the regeneration term, 184 ps, stands for a hand-over that overlaps "
                    "the first stage's fall in the run")
 def test_settled_delay_at_the_recovery_point(tt_tables, design, checks):
     check = checks["recovery"]
@@ -366,8 +367,9 @@ def test_settled_delay_at_the_recovery_point(tt_tables, design, checks):
 
 
 @pytest.mark.xfail(strict=True, raises=DynamicsError,
-                   reason="after full scale at ss_cold 0.9 V the predicted residue (5.4 mV) outweighs "
-                   "the 2.65 mV signal, so no delay is predicted where the run decides in 379 ps")
+                   reason="after full scale at ss_cold 0.9 V no residue is predicted, because the "
+                   "input device reads in triode there, so no delay is predicted where the run "
+                   "decides in 379 ps")
 def test_delay_after_full_scale_at_the_delay_point(ss_cold_tables, design, checks):
     check = checks["delay"]
     residue = dynamics.predict_recovery(ss_cold_tables, design, check.bias).residue

@@ -1,6 +1,7 @@
 """Sign-off cells from the design files"""
 
 import tomllib
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -42,6 +43,28 @@ class Design:
     dummies: bool       # every row must end in a dummy at both ends
     centroid: object = False    # True: one common-centroid group; "gate": a group a gate net
     devices: list = None        # the schematic's device entries, which the layout must hold
+
+
+class RefusedCells(GeometryError):
+    """Cells of a design file that cannot be drawn. The cells that were built are
+    kept with them, so that a caller can go on with those."""
+
+    def __init__(self, refusals, designs):
+        super().__init__("\n".join(str(err) for _, err in refusals))
+        self.refusals = refusals    # (cell name or None, error) in the file's order
+        self.designs = designs
+
+
+@contextmanager
+def refused_as(name, inner):
+    """Give a refusal of the inner cell, which a generator draws under a suffixed
+    name, the name of the design's own cell."""
+    try:
+        yield
+    except ValueError as err:
+        err.args = tuple(a.replace(inner, name) if isinstance(a, str) else a
+                         for a in err.args)
+        raise
 
 
 def finger_params(name, entry, tap):
@@ -91,11 +114,13 @@ def guard(name, inner, rail_columns, kind, entry):
 def ring_design(entry, source):
     name = entry["name"]
     kind = entry["ring"]
-    inner = finger_params(f"{name}_array", entry["encloses"], tap=False)
-    want = "n" if kind == "substrate" else "p"
-    if inner.kind != want:
-        raise GeometryError(f"{name}: a {kind} ring guards {want}-type devices, not {inner.kind}")
-    array = ArrayLayout(inner)
+    with refused_as(name, f"{name}_array"):
+        inner = finger_params(f"{name}_array", entry["encloses"], tap=False)
+        want = "n" if kind == "substrate" else "p"
+        if inner.kind != want:
+            raise GeometryError(f"{name}: a {kind} ring guards {want}-type devices, "
+                                f"not {inner.kind}")
+        array = ArrayLayout(inner)
     cell = guard(name, array.cell, array.rail_columns, kind, entry)
     devices = schematic_devices(inner)
     netlist = render("devices.spice.j2", name=name, ports=cell.ports,
@@ -132,16 +157,20 @@ def ringed_design(entry, generator, params, layout, devices, source, what, centr
 
 
 def pair_design(entry, source):
-    params = row_params(entry, Pair, rows=1, source="common")
-    return ringed_design(entry, "pair", params, PairLayout(params), pair_devices(params),
+    with refused_as(entry["name"], f"{entry['name']}_pair"):
+        params = row_params(entry, Pair, rows=1, source="common")
+        layout = PairLayout(params)
+    return ringed_design(entry, "pair", params, layout, pair_devices(params),
                          source, f"{params.pattern} pair",
                          centroid=params.pattern == "centroid")
 
 
 def mirror_design(entry, source):
-    params = row_params(entry, Mirror, ratio=1, cascode=False)
+    with refused_as(entry["name"], f"{entry['name']}_mirror"):
+        params = row_params(entry, Mirror, ratio=1, cascode=False)
+        layout = MirrorLayout(params)
     stack = "cascode mirror" if params.cascode else "mirror"
-    return ringed_design(entry, "mirror", params, MirrorLayout(params), mirror_devices(params),
+    return ringed_design(entry, "mirror", params, layout, mirror_devices(params),
                          source, f"1:{params.ratio} {params.pattern} {stack}",
                          centroid="gate" if params.pattern == "centroid" else False)
 
@@ -161,22 +190,35 @@ def load(path):
     entries = data.get("cell", [])
     if not isinstance(entries, list) or not all(isinstance(e, dict) for e in entries):
         raise GeometryError(f"{path.name}: cell must be a list of [[cell]] tables")
-    designs = []
+    if not entries:
+        raise GeometryError(f"design file {path} lists no cells")
+
+    # Build every cell that can be built, and refuse the others together
+    designs, refusals = [], []
     for n, entry in enumerate(entries, start=1):
         name = entry.get("name")
-        if not isinstance(name, str) or not name:
-            raise GeometryError(f"{path.name}: cell entry {n} has no name")
-        generator = entry.get("generator")
-        if generator not in GENERATORS:
-            raise GeometryError(f"{path.name}: cell {name} names an unknown "
-                                f"generator {generator!r}")
         try:
-            designs.append(GENERATORS[generator](entry, path.as_posix()))
-        except KeyError as err:
-            raise GeometryError(f"{path.name}: cell {name} has no {err.args[0]}")
-        except (TypeError, AttributeError) as err:
-            raise GeometryError(f"{path.name}: cell {name} has a value of the wrong kind "
-                                f"({err})")
-    if not designs:
-        raise GeometryError(f"design file {path} lists no cells")
+            designs.append(load_entry(path, n, entry))
+        except ValueError as err:
+            refusals.append((name if isinstance(name, str) and name else None, err))
+    if refusals:
+        raise RefusedCells(refusals, designs)
     return designs
+
+
+def load_entry(path, n, entry):
+    """The design of one cell entry, the n-th of its file."""
+    name = entry.get("name")
+    if not isinstance(name, str) or not name:
+        raise GeometryError(f"{path.name}: cell entry {n} has no name")
+    generator = entry.get("generator")
+    if generator not in GENERATORS:
+        raise GeometryError(f"{path.name}: cell {name} names an unknown "
+                            f"generator {generator!r}")
+    try:
+        return GENERATORS[generator](entry, path.as_posix())
+    except KeyError as err:
+        raise GeometryError(f"{path.name}: cell {name} has no {err.args[0]}")
+    except (TypeError, AttributeError) as err:
+        raise GeometryError(f"{path.name}: cell {name} has a value of the wrong kind "
+                            f"({err})")

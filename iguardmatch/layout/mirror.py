@@ -2,6 +2,7 @@
 
 from collections import Counter
 from dataclasses import dataclass
+from functools import cached_property
 
 from .fingers import BUS_HEIGHT, FingerArray, MosKind
 from .geometry import check_grid
@@ -58,18 +59,28 @@ class Mirror(MosKind):
 
         self.layout_rows()
 
-    @property
+    @cached_property
     def unit(self):
-        """Fingers of one unit: two around a drain, or one for an odd reference."""
-        return 2 if self.fingers % 2 == 0 else 1
+        """Fingers of one unit: two around a drain where such units balance, else one.
+        When neither balances, the refusal of the first size tried stands."""
+        sizes = (2, 1) if self.fingers % 2 == 0 else (1,)
+        refusals = []
+        for size in sizes:
+            try:
+                self.rows_of(size)
+                return size
+            except MirrorError as err:
+                refusals.append(err)
+        raise refusals[0]
 
     @property
     def ports(self):
         return ["IN", "OUT", "S", self.rail]
 
-    def unit_order(self):
+    def unit_order(self, unit=None):
         """Units of a row as a string of R (reference) and O (output)."""
-        reference = self.fingers // self.unit
+        unit = unit or self.unit
+        reference = self.fingers // unit
         output = self.ratio * reference
         if self.order:
             if set(self.order) - set(DEVICES):
@@ -80,23 +91,23 @@ class Mirror(MosKind):
             places = set(spread(reference, reference + output))
             return "".join("R" if k in places else "O" for k in range(reference + output))
 
-        # Common centroid: one half, its mirror image, and an odd unit in the middle
+        # Common centroid: one half, its mirror image, and an odd unit in the middle.
+        # The next even finger count balances, in one-finger units if not in two.
         if reference % 2 and output % 2:
-            least = 4 * (self.fingers // 4 + 1)
             raise MirrorError(
                 f"{self.name}: {reference} reference and {output} output units cannot share "
                 f"a centroid in one row, because both counts are odd; give the reference "
-                f"an even number of units, for example {least} fingers")
+                f"an even finger count, for example {self.fingers + 1} fingers")
         half = (reference // 2, output // 2)
         places = set(spread(half[0], sum(half)))
         left = "".join("R" if k in places else "O" for k in range(sum(half)))
         middle = "R" if reference % 2 else ("O" if output % 2 else "")
         return left + middle + left[::-1]
 
-    def row_specs(self):
+    def row_specs(self, unit=None):
         """Devices and buses of each row, bottom up. The cascodes' sources are
         signal nets, so their row is tied and its end dummies leak nothing."""
-        order = self.unit_order()
+        order = self.unit_order(unit)
         mirror = {"R": Device("IN", "IN", "S"), "O": Device("IN", "OUT", "S")}
         if not self.cascode:
             return [RowSpec(order, mirror, ("S", "IN", "OUT", "S"))]
@@ -107,21 +118,26 @@ class Mirror(MosKind):
 
     def layout_rows(self):
         """The gates and diffusion nets of every row, checked for balance."""
-        rows = [build_row(spec.order, spec.devices, self.unit, self.dummies, self.rail,
-                          spec.tied)
-                for spec in self.row_specs()]
-        for spec, row in zip(self.row_specs(), rows):
-            check_balance(self, [row], spec.devices)
+        return self.rows_of(self.unit)
+
+    def rows_of(self, unit):
+        """The rows drawn in units of the given fingers, checked for balance."""
+        specs = self.row_specs(unit)
+        rows = [build_row(spec.order, spec.devices, unit, self.dummies, self.rail, spec.tied)
+                for spec in specs]
+        for spec, row in zip(specs, rows):
+            check_balance(self, [row], spec.devices, spec.order)
         return rows
 
 
-def check_balance(p, rows, devices):
+def check_balance(p, rows, devices, order=None):
     """Refuse an order whose devices differ from the ratio in fingers or diffusion
     neighbours, or whose centroids differ in a common-centroid mirror."""
+    order = order or p.unit_order()
     fingers = Counter(g.device for row in rows for g in row.gates if g.device)
     want = {"R": p.fingers, "O": p.ratio * p.fingers}
     if fingers["R"] != want["R"] or fingers["O"] != want["O"]:
-        raise MirrorError(f"{p.name}: order {p.unit_order()} gives {fingers['R']} fingers to "
+        raise MirrorError(f"{p.name}: order {order} gives {fingers['R']} fingers to "
                           f"the reference and {fingers['O']} to the output, not "
                           f"{want['R']} and {want['O']}")
 
@@ -129,7 +145,7 @@ def check_balance(p, rows, devices):
     seen = environments(rows, devices, p.rail)
     scaled = Counter({key: count * p.ratio for key, count in seen["R"].items()})
     if scaled != seen["O"]:
-        raise MirrorError(f"{p.name}: order {p.unit_order()} cannot be balanced, because the "
+        raise MirrorError(f"{p.name}: order {order} cannot be balanced, because the "
                           f"reference's diffusions see {dict(seen['R'])} and the output's "
                           f"{dict(seen['O'])}, not {p.ratio} times as many")
 
@@ -137,7 +153,7 @@ def check_balance(p, rows, devices):
     if p.pattern == "centroid":
         centre = centroids(rows)
         if centre["R"] != centre["O"]:
-            raise MirrorError(f"{p.name}: order {p.unit_order()} puts the centroids of the "
+            raise MirrorError(f"{p.name}: order {order} puts the centroids of the "
                               f"reference and the output apart, so it is no common centroid")
 
 

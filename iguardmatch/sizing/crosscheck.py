@@ -63,10 +63,16 @@ SHORT_PMOS_PAIR = PairPoint(device="sg13_lv_pmos", w=1.0, l=0.13, density=5e-6)
 
 @dataclass(frozen=True)
 class MirrorPoint:
+    device: str = "sg13_lv_nmos"
     w: float = 2.0
     l: float = 1.0
     ratio: int = 2
     iref: float = 5e-6
+
+
+# A 1:1 PMOS mirror, read from 200 samples
+PMOS_MIRROR = MirrorPoint(device="sg13_lv_pmos", w=1.0, l=0.5, ratio=1, iref=2e-6)
+PMOS_MIRROR_SAMPLES = 200
 
 
 @dataclass(frozen=True)
@@ -83,8 +89,9 @@ class LatchPoint:
 
 @dataclass(frozen=True)
 class SettlingPoint:
-    wp: float = 1.0
-    lp: float = 0.3
+    device: str = "sg13_lv_pmos"
+    w: float = 1.0
+    l: float = 0.3
     current: float = 2.5e-6
     load: float = 10e-15
     step_fraction: float = 0.02
@@ -92,6 +99,12 @@ class SettlingPoint:
     rise: float = 1e-12
     step: float = 0.5e-12
     stop: float = 3e-9
+
+
+# Time constants at the slow and the fast corner
+SLOW_LATCH_CORNER = "ss_cold"
+FAST_NMOS_SETTLING = SettlingPoint(device="sg13_lv_nmos", w=2.0, l=0.5, current=5e-6, load=15e-15)
+FAST_SETTLING_CORNER = "ff_hot"
 
 
 # Statistics and fits
@@ -141,11 +154,19 @@ def settling_constant(start, crossing, fraction):
 
 
 # Operating points from the tables
-def diode_point(table, l, density, iterations=DIODE_ITERATIONS):
-    """Point of a diode-connected device (vds = vgs) at a current density"""
+def finger_width(table, w_um):
+    """The width at which one finger of w_um is read from table, um"""
+    # Hold a finger outside the swept widths at the nearest one. The width axis starts at
+    # 1 um, so every narrower finger is read at 1 um.
+    return min(max(w_um, table.widths[0]), table.widths[-1])
+
+
+def diode_point(table, l, density, w_um=1.0, iterations=DIODE_ITERATIONS):
+    """Point of a diode-connected device (vds = vgs) at a current density, one finger of w_um"""
+    width = finger_width(table, w_um)
     vds = 0.6
     for _ in range(iterations):
-        point = table.at_density(l, vds, density)
+        point = table.at_density(l, vds, density, w_um=width)
         if abs(point["vgs"] - vds) < 1e-4:
             return point
         vds = point["vgs"]
@@ -156,9 +177,16 @@ def diode_point(table, l, density, iterations=DIODE_ITERATIONS):
 def metastable_point(table_n, table_p, wn, wp, l, vdd, bisections=BISECTIONS):
     """Input voltage at which the NMOS and PMOS of an inverter carry the same current"""
     low, high = 0.1 + 1e-6, vdd - 0.1 - 1e-6
+    finger_n, finger_p = finger_width(table_n, wn), finger_width(table_p, wp)
+
+    def nmos(vm):
+        return table_n.point(l, vm, vm, w_um=finger_n)
+
+    def pmos(vm):
+        return table_p.point(l, vdd - vm, vdd - vm, w_um=finger_p)
 
     def excess(vm):
-        return wn * table_n.point(l, vm, vm)["id_per_um"] - wp * table_p.point(l, vdd - vm, vdd - vm)["id_per_um"]
+        return wn * nmos(vm)["id_per_um"] - wp * pmos(vm)["id_per_um"]
 
     if not excess(low) < 0 < excess(high):
         raise CrossCheckError("the inverter has no metastable point inside the tables")
@@ -166,17 +194,22 @@ def metastable_point(table_n, table_p, wn, wp, l, vdd, bisections=BISECTIONS):
         middle = (low + high) / 2
         low, high = (middle, high) if excess(middle) < 0 else (low, middle)
     vm = (low + high) / 2
-    return vm, table_n.point(l, vm, vm), table_p.point(l, vdd - vm, vdd - vm)
+    return vm, nmos(vm), pmos(vm)
 
 
 # Predictions at the points
+def pair_bias(tables, point):
+    table = tables(point.device)
+    return table.at_density(point.l, point.vds, point.density, w_um=finger_width(table, point.w))
+
+
 def predict_pair_offset(tables, point, mismatch):
-    bias = tables(point.device).at_density(point.l, point.vds, point.density)
+    bias = pair_bias(tables, point)
     return predict.pair_offset_sigma(mismatch, point.w, point.l, bias["gm_id"])
 
 
 def predict_mirror_ratio(tables, point, mismatch):
-    bias = diode_point(tables("sg13_lv_nmos"), point.l, point.iref / point.w)
+    bias = diode_point(tables(point.device), point.l, point.iref / point.w, point.w)
     return predict.mirror_ratio_sigma(mismatch, (point.w, point.l, 1), (point.w, point.l, point.ratio),
                                       bias["gm_id"])
 
@@ -201,18 +234,20 @@ def latch_points(tables, point, vdd):
 def predict_regeneration(point, nmos, pmos):
     gm_n = nmos["gm_id"] * nmos["id_per_um"] * point.wn
     gm_p = pmos["gm_id"] * pmos["id_per_um"] * point.wp
-    return predict.regeneration_tau(latch_load(point, nmos, pmos), gm_n, gm_p)
+    return predict.regeneration_tau(latch_load(point, nmos, pmos), gm_n, gm_p, point.wn * nmos["gds_per_um"],
+                                    point.wp * pmos["gds_per_um"])
 
 
 def diode_node(point, load):
     """Node capacitance: the capacitor and the diode's gate and drain, which move together"""
-    return point.load + point.wp * (load["cg_per_um"] + load["cd_per_um"] - load["cgd_per_um"]
-                                    - load["cdg_per_um"])
+    return point.load + point.w * (load["cg_per_um"] + load["cd_per_um"] - load["cgd_per_um"]
+                                   - load["cdg_per_um"])
 
 
-def predict_settling(tables, point, load_device="sg13_lv_pmos"):
-    load = diode_point(tables(load_device), point.lp, point.current / point.wp)
-    return predict.settling_tau(diode_node(point, load), load["gm_id"] * point.current)
+def predict_settling(tables, point):
+    load = diode_point(tables(point.device), point.l, point.current / point.w, point.w)
+    return predict.settling_tau(diode_node(point, load), load["gm_id"] * point.current,
+                                point.w * load["gds_per_um"])
 
 
 # Simulations at the points
@@ -227,7 +262,7 @@ def run(template, folder, expect=(), **values):
 
 
 def simulate_pair_offset(tables, point, corner, folder, samples=SAMPLES, seed=SEED):
-    bias = tables(point.device).at_density(point.l, point.vds, point.density)
+    bias = pair_bias(tables, point)
     names = [f"offset_{i}" for i in range(samples)]
     figures = run("crosscheck_pair.sp.j2", folder, expect=names, process=corner.process, temp=corner.temp,
                   seed=seed, samples=samples, device=point.device, w=point.w, l=point.l,
@@ -239,7 +274,8 @@ def simulate_pair_offset(tables, point, corner, folder, samples=SAMPLES, seed=SE
 def simulate_mirror_ratio(point, corner, folder, samples=SAMPLES, seed=SEED):
     names = [f"error_{i}" for i in range(samples)]
     figures = run("crosscheck_mirror.sp.j2", folder, expect=names, process=corner.process, temp=corner.temp,
-                  seed=seed, samples=samples, w=point.w, l=point.l, iref=point.iref, ratio=point.ratio)
+                  vdd=corner.vdd, seed=seed, samples=samples, device=point.device, w=point.w, l=point.l,
+                  iref=point.iref, ratio=point.ratio, polarity=-1 if point.device.endswith("pmos") else 1)
     return sample_sigma(collect(figures, "error", samples), samples)
 
 
@@ -256,12 +292,15 @@ def simulate_regeneration(point, corner, folder):
 
 def simulate_settling(point, corner, folder):
     fraction = 1 - math.exp(-1)
+    polarity = -1 if point.device.endswith("pmos") else 1
     figures = run("crosscheck_settling.sp.j2", folder, expect=["before", "after", "settle"],
-                  process=corner.process, temp=corner.temp, vdd=corner.vdd, wp=point.wp, lp=point.lp,
-                  current=point.current, load=point.load, step_current=point.step_fraction * point.current, start=point.start, rise=point.rise,
+                  process=corner.process, temp=corner.temp, vdd=corner.vdd, device=point.device, w=point.w,
+                  l=point.l, polarity=polarity, current=point.current, load=point.load,
+                  step_current=point.step_fraction * point.current, start=point.start, rise=point.rise,
                   step=point.step, stop=point.stop, fraction=fraction)
-    if not figures["after"] < figures["before"]:
-        raise CrossCheckError("the node did not fall when the sink current stepped up")
+    if not polarity * (figures["after"] - figures["before"]) > 0:
+        raise CrossCheckError(f"the node did not {'fall' if polarity < 0 else 'rise'} when the diode's "
+                              f"current stepped up")
     return settling_constant(point.start, figures["settle"], fraction)
 
 
@@ -280,7 +319,8 @@ def table_source(folder, corner_name=CORNER):
     return tables
 
 
-def run_all(tables_folder, folder, samples=SAMPLES, seed=SEED, log=print):
+def run_all(tables_folder, folder, samples=None, seed=SEED, log=print):
+    """Every comparison; samples, when given, replaces each check's own count"""
     here = corner()
     tables = table_source(tables_folder, here.name)
     folder = Path(folder)
@@ -290,24 +330,31 @@ def run_all(tables_folder, folder, samples=SAMPLES, seed=SEED, log=print):
         log(f"cross-check: pair offset sigma, {point.device} {point.w:g} by {point.l:g} um")
         results.append(Comparison("pair_offset",
                                   predict_pair_offset(tables, point, kit.read_mismatch(point.device)),
-                                  simulate_pair_offset(tables, point, here, folder / name, samples, seed), "V",
+                                  simulate_pair_offset(tables, point, here, folder / name, samples or SAMPLES,
+                                                       seed), "V",
                                   f"{point.device} {point.w:g} by {point.l:g} um"))
 
-    log("cross-check: mirror ratio sigma")
-    point = MirrorPoint()
-    results.append(Comparison("mirror_ratio",
-                              predict_mirror_ratio(tables, point, kit.read_mismatch("sg13_lv_nmos")),
-                              simulate_mirror_ratio(point, here, folder / "mirror", samples, seed), "1"))
+    for name, point, count in (("mirror", MirrorPoint(), SAMPLES),
+                               ("mirror_pmos", PMOS_MIRROR, PMOS_MIRROR_SAMPLES)):
+        log(f"cross-check: mirror ratio sigma, {point.device} 1:{point.ratio}")
+        results.append(Comparison("mirror_ratio",
+                                  predict_mirror_ratio(tables, point, kit.read_mismatch(point.device)),
+                                  simulate_mirror_ratio(point, here, folder / name, samples or count, seed), "1",
+                                  f"{point.device} 1:{point.ratio}"))
 
-    log("cross-check: regeneration time constant")
-    point = LatchPoint()
-    results.append(Comparison("regeneration", predict_regeneration(point, *latch_points(tables, point, here.vdd)),
-                              simulate_regeneration(point, here, folder / "latch"), "s"))
+    for name in (here.name, SLOW_LATCH_CORNER):
+        log(f"cross-check: regeneration time constant, {name}")
+        where, point = corner(name), LatchPoint()
+        nmos, pmos = latch_points(table_source(tables_folder, name), point, where.vdd)
+        results.append(Comparison("regeneration", predict_regeneration(point, nmos, pmos),
+                                  simulate_regeneration(point, where, folder / f"latch_{name}"), "s", name))
 
-    log("cross-check: settling time constant")
-    point = SettlingPoint()
-    results.append(Comparison("settling", predict_settling(tables, point),
-                              simulate_settling(point, here, folder / "settling"), "s"))
+    for name, point in ((here.name, SettlingPoint()), (FAST_SETTLING_CORNER, FAST_NMOS_SETTLING)):
+        log(f"cross-check: settling time constant, {point.device} diode, {name}")
+        where = corner(name)
+        results.append(Comparison("settling", predict_settling(table_source(tables_folder, name), point),
+                                  simulate_settling(point, where, folder / f"settling_{name}"), "s",
+                                  f"{point.device} {name}"))
     return results
 
 
@@ -316,10 +363,11 @@ def main(argv=None):
                                      description="compare each sizing prediction with ngspice at one point")
     parser.add_argument("--tables", default="build/devicedata")
     parser.add_argument("--out", default="build/crosscheck")
-    parser.add_argument("--samples", type=int, default=SAMPLES, help=f"mismatch samples (default {SAMPLES})")
+    parser.add_argument("--samples", type=int, help=f"mismatch samples of every check (default {SAMPLES}, "
+                        f"{PMOS_MIRROR_SAMPLES} for the PMOS mirror)")
     parser.add_argument("--seed", type=int, default=SEED, help=f"ngspice seed of the samples (default {SEED})")
     args = parser.parse_args(argv)
-    if args.samples < 2:
+    if args.samples is not None and args.samples < 2:
         parser.error("--samples must be at least 2")
     try:
         results = run_all(args.tables, args.out, args.samples, args.seed)

@@ -53,6 +53,11 @@ def microns(size):
     return size.w / 1000, size.l / 1000
 
 
+def finger(table, size):
+    """Width of one finger of a design size as the tables are read at it, um"""
+    return crosscheck.finger_width(table, size.finger / 1000)
+
+
 # Formulas
 def kick(step, coupling, capacitance):
     """dV = step Cdg / C, the share of an input step that reaches the output node"""
@@ -196,7 +201,7 @@ def output_node(tables, design, bias):
 
     # Diode load at its own bias
     load_w, load_l = microns(sizes["load"])
-    load = pmos.between(load_l, vdd - level, vdd - level)
+    load = pmos.between(load_l, vdd - level, vdd - level, finger(pmos, sizes["load"]))
     load_c = load_w * (load["cg_per_um"] + load["cd_per_um"] - load["cgd_per_um"] - load["cdg_per_um"])
     load_gm = load_w * load["gm_id"] * load["id_per_um"]
 
@@ -206,28 +211,31 @@ def output_node(tables, design, bias):
     if vds < devicedata.VDS_SWEEP[0]:
         raise DynamicsError(f"the input device has {vds * 1e3:.0f} mV across it at the threshold, so it "
                             f"is in triode and its output node is not a diode-loaded node")
-    pair = nmos.between(pair_l, vds, vgs)
+    pair = nmos.between(pair_l, vds, vgs, finger(nmos, sizes["pair"]))
     capacitance = load_c + pair_w * pair["cd_per_um"]
     conductance = load_gm + load_w * load["gds_per_um"] + pair_w * pair["gds_per_um"]
 
     # Bleed drain
     if "bleed" in sizes:
         bleed_w, bleed_l = microns(sizes["bleed"])
-        bleed = pmos.between(bleed_l, vdd - level, vdd - bias.bleed_gate_level)
+        bleed = pmos.between(bleed_l, vdd - level, vdd - bias.bleed_gate_level,
+                             finger(pmos, sizes["bleed"]))
         capacitance += bleed_w * bleed["cd_per_um"]
         conductance += bleed_w * bleed["gds_per_um"]
 
     # First-stage gate, off while CLK is low
     stage_w, stage_l = microns(sizes["stage_pair"])
-    stage = nmos.between(stage_l, vdd - bias.tail_level, max(level - bias.tail_level, 0.0))
+    stage = nmos.between(stage_l, vdd - bias.tail_level, max(level - bias.tail_level, 0.0),
+                         finger(nmos, sizes["stage_pair"]))
     capacitance += stage_w * stage["cg_per_um"]
 
     # Equaliser switch drains, off
     for key, table, reverse in (("equaliser_n", nmos, level), ("equaliser_p", pmos, vdd - level)):
         switch_w, switch_l = microns(sizes[key])
-        capacitance += switch_w * table.between(switch_l, max(reverse, devicedata.VDS_SWEEP[0]), 0.0)["cd_per_um"]
+        switch = table.between(switch_l, max(reverse, devicedata.VDS_SWEEP[0]), 0.0, finger(table, sizes[key]))
+        capacitance += switch_w * switch["cd_per_um"]
 
-    tau = predict.settling_tau(capacitance, conductance)
+    tau = predict.settling_tau(capacitance, load_gm, conductance - load_gm)
     return Node(capacitance, conductance, tau, pair_w * pair["cdg_per_um"], load_gm, saturated(pair, vds))
 
 
@@ -250,11 +258,12 @@ def load_current(tables, design, bias):
     vdd = bias.vdd
     width, length = microns(design.sizes["load"])
     pmos = tables(PMOS)
+    load_finger = finger(pmos, design.sizes["load"])
     floor = devicedata.VDS_SWEEP[0]
 
     def current(voltage):
         drive = min(max(vdd - voltage, 0.0), vdd)
-        return width * pmos.between(length, max(drive, floor), drive)["id_per_um"]
+        return width * pmos.between(length, max(drive, floor), drive, load_finger)["id_per_um"]
 
     return current
 
@@ -350,14 +359,17 @@ class DelayPrediction:
 def reset_threshold(tables, design, vdd):
     """Constant-current threshold of the reset devices: 100 nA W/L at vds = VDD/2"""
     _, length = microns(design.sizes["reset"])
-    return tables(NMOS).at_density(length, vdd / 2, THRESHOLD_CURRENT / length)["vgs"]
+    nmos = tables(NMOS)
+    return nmos.at_density(length, vdd / 2, THRESHOLD_CURRENT / length,
+                           w_um=finger(nmos, design.sizes["reset"]))["vgs"]
 
 
 def triode_drop(tables, size, device, current, gate_drive, iterations=TAIL_ITERATIONS):
     """Voltage across a switch device in triode carrying current(drop)"""
     width, length = microns(size)
-    conductance = width * channel_conductance(tables(device).between(length, devicedata.VDS_SWEEP[0],
-                                                     gate_drive))
+    table = tables(device)
+    conductance = width * channel_conductance(table.between(length, devicedata.VDS_SWEEP[0], gate_drive,
+                                                            finger(table, size)))
     drop = 0.0
     for _ in range(iterations):
         new = current(drop) / conductance
@@ -372,14 +384,15 @@ def latch_bias(tables, design, vdd, gate):
     nmos, pmos = tables(NMOS), tables(PMOS)
     reset_w, reset_l = microns(design.sizes["reset"])
     latch_w, latch_l = microns(design.sizes["latch_p"])
+    reset_finger, latch_finger = finger(nmos, design.sizes["reset"]), finger(pmos, design.sizes["latch_p"])
     floor = devicedata.VDS_SWEEP[0]
 
     def pull_up(tail_level, output):
         drive = tail_level - output
-        return latch_w * pmos.between(latch_l, max(drive, floor), max(drive, 0.0))["id_per_um"]
+        return latch_w * pmos.between(latch_l, max(drive, floor), max(drive, 0.0), latch_finger)["id_per_um"]
 
     def pull_down(output):
-        return reset_w * nmos.between(reset_l, output, gate)["id_per_um"]
+        return reset_w * nmos.between(reset_l, output, gate, reset_finger)["id_per_um"]
 
     # Outputs where the reset and the cross-coupled PMOS carry the same current
     tail_level = vdd
@@ -415,6 +428,7 @@ def predict_delay(tables, design, bias, signal=None):
                             f"{bias.signal * 1e3:.3g} mV, so the decision is wrong and has no delay")
     nmos, pmos = tables(NMOS), tables(PMOS)
     stage_w, stage_l = microns(sizes["stage_pair"])
+    stage_finger = finger(nmos, sizes["stage_pair"])
     release = reset_threshold(tables, design, vdd)
     middle = (vdd + release) / 2
 
@@ -422,10 +436,11 @@ def predict_delay(tables, design, bias, signal=None):
     level = bias.stage_gate_level
 
     def side_current(tail):
-        return stage_w * nmos.between(stage_l, middle - tail, max(level - tail, 0.0))["id_per_um"]
+        point = nmos.between(stage_l, middle - tail, max(level - tail, 0.0), stage_finger)
+        return stage_w * point["id_per_um"]
 
     tail = triode_drop(tables, sizes["stage_tail"], NMOS, lambda drop: 2 * side_current(drop), vdd)
-    stage = nmos.between(stage_l, middle - tail, level - tail)
+    stage = nmos.between(stage_l, middle - tail, level - tail, stage_finger)
     if not saturated(stage, middle - tail):
         raise DynamicsError("the first-stage pair is in triode halfway down its fall")
     current = stage_w * stage["id_per_um"]
@@ -434,21 +449,24 @@ def predict_delay(tables, design, bias, signal=None):
     latch_tail, low = latch_bias(tables, design, vdd, middle)
     precharge_w, precharge_l = microns(sizes["precharge"])
     reset_w, reset_l = microns(sizes["reset"])
+    reset_finger = finger(nmos, sizes["reset"])
     capacitance = (stage_w * stage["cd_per_um"]
-                   + precharge_w * pmos.between(precharge_l, vdd - middle, 0.0)["cd_per_um"]
-                   + reset_w * nmos.between(reset_l, low, middle)["cg_per_um"])
+                   + precharge_w * pmos.between(precharge_l, vdd - middle, 0.0,
+                                                finger(pmos, sizes["precharge"]))["cd_per_um"]
+                   + reset_w * nmos.between(reset_l, low, middle, reset_finger)["cg_per_um"])
     integration = integration_time(capacitance, vdd - release, current)
 
     # Regeneration with both outputs low, where only the PMOS pair has gain
     latch_n_w, latch_n_l = microns(sizes["latch_n"])
     latch_p_w, latch_p_l = microns(sizes["latch_p"])
-    nmos_point = nmos.between(latch_n_l, low, low)
-    pmos_point = pmos.between(latch_p_l, latch_tail - low, latch_tail - low)
-    reset_drain = reset_w * nmos.between(reset_l, low, middle)["cd_per_um"]
+    nmos_point = nmos.between(latch_n_l, low, low, finger(nmos, sizes["latch_n"]))
+    pmos_point = pmos.between(latch_p_l, latch_tail - low, latch_tail - low, finger(pmos, sizes["latch_p"]))
+    reset_drain = reset_w * nmos.between(reset_l, low, middle, reset_finger)["cd_per_um"]
     shape = crosscheck.LatchPoint(wn=latch_n_w, wp=latch_p_w, l=latch_n_l, load=OUTPUT_LOAD + reset_drain)
     tau = predict.regeneration_tau(crosscheck.latch_load(shape, nmos_point, pmos_point),
                                    latch_n_w * nmos_point["gm_id"] * nmos_point["id_per_um"],
-                                   latch_p_w * pmos_point["gm_id"] * pmos_point["id_per_um"])
+                                   latch_p_w * pmos_point["gm_id"] * pmos_point["id_per_um"],
+                                   latch_n_w * nmos_point["gds_per_um"], latch_p_w * pmos_point["gds_per_um"])
     imbalance = stage_imbalance(stage["gm_id"], signal, vdd - release)
     regeneration = regeneration_time(tau, vdd / 2, imbalance)
     return DelayPrediction(level, tail, release, current, capacitance, integration, imbalance, low,

@@ -163,10 +163,11 @@ class Devices:
         return found
 
     def _at_length(self, table, key, length, vds, vgs):
+        width = crosscheck.finger_width(table, self.size(key).finger / 1000)
         lengths = table.lengths
         exact = [swept for swept in lengths if abs(swept - length) <= devicedata.GRID_TOLERANCE]
         if exact:
-            return table.point(exact[0], vds, vgs)
+            return table.point(exact[0], vds, vgs, w_um=width)
         if length < lengths[0]:
             raise EnergyError(f"{key}: L = {length:g} um is shorter than the shortest swept "
                               f"length, {lengths[0]:g} um")
@@ -183,7 +184,7 @@ class Devices:
             self.notes.append(note)
 
         # Capacitances are linear in L; the current goes as 1/L from the nearer length
-        below, above = table.point(short, vds, vgs), table.point(long, vds, vgs)
+        below, above = table.point(short, vds, vgs, w_um=width), table.point(long, vds, vgs, w_um=width)
         fraction = (length - short) / (long - short)
         found = {name: below[name] + fraction * (above[name] - below[name]) for name in below}
         nearer, nearer_length = (above, long) if fraction > 0.5 else (below, short)
@@ -337,7 +338,8 @@ def metastable(devices):
             + width_p * (pmos["cd_per_um"] + pmos["cdg_per_um"] + pmos["cg_per_um"] + pmos["cgd_per_um"])
             + devices.drain("reset"))
     tau = predict.regeneration_tau(load, width_n * nmos["gm_id"] * nmos["id_per_um"],
-                                   width_p * pmos["gm_id"] * pmos["id_per_um"])
+                                   width_p * pmos["gm_id"] * pmos["id_per_um"],
+                                   width_n * nmos["gds_per_um"], width_p * pmos["gds_per_um"])
     return Metastable(output, tail, current, tau)
 
 

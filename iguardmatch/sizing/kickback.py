@@ -49,7 +49,7 @@ class KickbackError(RuntimeError):
     """A kickback prediction or run could not be set up, or its point is outside the formula."""
 
 
-# Table data of one device kind at one length
+# Table data of one device kind at one finger width and length
 class Device:
     """Current, capacitances and gate charge per micron of width on the tables' grid.
 
@@ -64,7 +64,7 @@ class Device:
     KEYS = ("id_per_um", "gds_per_um", "cg_per_um", "cd_per_um", "cgd_per_um", "cdg_per_um")
     SLOPE = 0.06
 
-    def __init__(self, table, l_um):
+    def __init__(self, table, l_um, w_um=1.0):
         lengths = table.lengths
         tolerance = devicedata.GRID_TOLERANCE
         if not lengths[0] - tolerance <= l_um <= lengths[-1] + tolerance:
@@ -75,14 +75,14 @@ class Device:
         self.vds = list(devicedata.grid(devicedata.VDS_SWEEP))
         self.vgs_step, self.vds_step = devicedata.VGS_SWEEP[2], devicedata.VDS_SWEEP[2]
 
-        self.grid = self._sweep(l_um)
+        self.grid = self._sweep(l_um, w_um)
         self.overlap = self.value("cgd_per_um", self.vgs[-1], self.vds[-1])
         self.charge_grid = self._integrate()
 
-    def _sweep(self, length):
+    def _sweep(self, length, width):
         grid = {key: [] for key in self.KEYS}
         for vds in self.vds:
-            rows = [self.table.between(length, vds, vgs) for vgs in self.vgs]
+            rows = [self.table.between(length, vds, vgs, w_um=width) for vgs in self.vgs]
             for key in self.KEYS:
                 grid[key].append([row[key] for row in rows])
         return grid
@@ -163,12 +163,18 @@ class Device:
 _DEVICES = {}
 
 
-def device_data(tables, model, l_um):
-    """Device data of a model at a length within the tables, kept once a table and length"""
-    table = tables(model)
-    key = (str(table.path), model, round(l_um, 6))
+def device_data(tables, device, l_um=None):
+    """Device data of an instance at its finger width and its length (or l_um) within the
+    tables, kept once a table, width and length
+
+    A finger narrower or wider than the swept widths is read at the nearest of them.
+    """
+    table = tables(device.model)
+    length = device.l_um if l_um is None else l_um
+    width = min(max(device.finger_um, table.widths[0]), table.widths[-1])
+    key = (str(table.path), device.model, round(length, 6), round(width, 6))
     if key not in _DEVICES:
-        _DEVICES[key] = Device(table, l_um)
+        _DEVICES[key] = Device(table, length, width)
     return _DEVICES[key]
 
 
@@ -181,7 +187,7 @@ def clamped(tables, device):
     """Device data at the nearest swept length, and the factor that scales its current to the device's"""
     lengths = tables(device.model).lengths
     length = min(max(device.l_um, lengths[0]), lengths[-1])
-    return device_data(tables, device.model, length), length / device.l_um
+    return device_data(tables, device, length), length / device.l_um
 
 
 def body_term(source):
@@ -199,6 +205,7 @@ class Instance:
     model: str
     w_um: float         # whole width of the instance
     l_um: float
+    finger_um: float    # width of one of its m copies
 
     @property
     def polarity(self):
@@ -221,7 +228,8 @@ class Schematic:
 
 def instances(text):
     """Instances of the kit's 1.2 V devices in a netlist; w is the whole width of the m copies."""
-    return [Instance(d.name, d.drain.lower(), d.gate.lower(), d.source.lower(), d.model, d.w_um, d.l_um)
+    return [Instance(d.name, d.drain.lower(), d.gate.lower(), d.source.lower(), d.model, d.w_um, d.l_um,
+                     d.finger_um)
             for d in comparator.parse_devices(text)]
 
 
@@ -372,7 +380,7 @@ class Element:
 
     def __init__(self, instance, tables):
         self.instance = instance
-        self.data = device_data(tables, instance.model, instance.l_um) if within_tables(tables, instance) else None
+        self.data = device_data(tables, instance) if within_tables(tables, instance) else None
         self.shift = {}
         self.fixed = {}
 
@@ -466,8 +474,8 @@ class Preamplifier:
         self.inp = next(e for e in self.elements if e.instance is parts.inp_device)
         if self.inn.data is None or self.inp.data is None:
             raise KickbackError(f"{design.name}: an input device is longer than the tables")
-        self.clocked = {d.gate: (d, device_data(tables, d.model, d.l_um)) for d in parts.clocked}
-        self.switches = [(d, device_data(tables, d.model, d.l_um)) for d in parts.switches]
+        self.clocked = {d.gate: (d, device_data(tables, d)) for d in parts.clocked}
+        self.switches = [(d, device_data(tables, d)) for d in parts.switches]
         self.pulse = pulse_width(parts, tables, self.vdd) if self.switches else 0.0
 
         # Shift each device to its current at every level
@@ -534,7 +542,7 @@ class Preamplifier:
         # INN: the reference capacitor and every gate on INN
         self.inn_capacitance = CAPACITANCE
         for device in parts.inn_gates:
-            data = device_data(tables, device.model, device.l_um) if within_tables(tables, device) \
+            data = device_data(tables, device) if within_tables(tables, device) \
                 else clamped(tables, device)[0]
             element = next((e for e in self.elements if e.instance is device), None)
             shift = element.shift["above"] if element else 0.0
@@ -908,9 +916,12 @@ def main(argv=None):
     parser.add_argument("--design", default="designs/comparator.toml")
     parser.add_argument("--tables", default="build/devicedata")
     parser.add_argument("--out", default="build/kickback")
+    parser.add_argument("--jobs", type=int, default=2, help="transients at a time (default 2)")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
     try:
-        results = compare(comparator.load(args.design), args.tables, args.out)
+        results = compare(comparator.load(args.design), args.tables, args.out, jobs=args.jobs)
     except (KickbackError, comparator.DesignError, devicedata.DeviceDataError, corners.CornerError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1

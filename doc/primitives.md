@@ -169,14 +169,26 @@ and S labels sit at the middle of the row.
 | centroid | O R O | the unit sequence is a mirror image about the middle |
 | interdigitated | O R O | the reference units are spread evenly among the output units |
 
-A unit has two fingers when the reference has an even number of fingers, and
-one finger otherwise. One-finger units are turned about the middle of the row
-so that both ends of the row are sources. A common centroid needs the unit
-count of R or of O to be even, so a 1:1 or 1:3 mirror of one reference unit is
-refused with the finger count that it needs. An explicit order is refused when
-it gives the devices other than 1:N fingers, when the output's drain and
-source neighbours are not N times the reference's, or (for a common centroid)
-when the centroids differ.
+A unit has two fingers where two-finger units balance, and one finger
+otherwise. An odd reference is therefore drawn in one-finger units, and so is
+an even one whose two-finger units cannot share a centroid: 2 fingers at 1:1
+give O R R O, 2 fingers at 1:3 give O O R O O R O O, and 6 fingers at 1:1 give
+twelve units. One-finger units are turned about the middle of the row so that
+both ends of the row are sources. Some dummies then stand between a drain of
+R and a drain of O. Such a dummy is held off with IN on one side and OUT on the
+other, so it is listed in the schematic, and it leaks between the drains
+whenever OUT is not at the voltage of IN.
+
+A common centroid needs the unit count of R or of O to be even, so only a
+mirror with an odd number of reference fingers and an odd ratio is refused.
+The refusal names the next even finger count, which always balances. An
+explicit order is tried in two-finger units and then in one-finger units, so
+`order = "ROOR"` draws a 1:1 mirror of 4 or of 2 reference fingers. It is
+refused when it gives the devices other than 1:N fingers, when the output's
+drain and source neighbours are not N times the reference's, or (for a common
+centroid) when the centroids differ. A refusal names the cell of the design
+file. The build goes on with the other cells, names each refused cell with its
+cause and exits with status 1, and the geometry test does the same.
 
 With `cascode = true` the cascode devices, of the same units and order, form
 a second row above the first. The lower row holds the mirror devices, whose

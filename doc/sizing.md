@@ -11,7 +11,7 @@ the predictions of its hard rows and the figures of the point that the sizing
 search starts from. The search itself comes with part 3.
 
     make devicedata   # operating-point tables into build/devicedata
-    make crosscheck   # the kit's coefficients, then the four comparisons
+    make crosscheck   # the kit's coefficients, then the eight comparisons
 
 `make test` runs the same comparisons in its unit tests
 (tests/test_sizing_crosscheck.py), with the seed and sample count below.
@@ -62,18 +62,20 @@ pair of the latch.
 
 `make devicedata` runs one ngspice DC sweep for each device at each of the
 seven corners of the specification (the process section and temperature of
-each [[corner]] of signoff/comparator.limits.toml), one thread a run, shared
-across the cores. It printed 1.1 s on 8 workers. The tables go to
+each [[corner]] of signoff/comparator.limits.toml), one thread a run. The runs
+are shared among JOBS workers, one a core unless you set it
+(`make devicedata JOBS=4`). It printed 4.9 s on 4 workers. The tables go to
 `build/devicedata/DEVICE_CORNER.csv`, are not committed, and begin with a line
 that says they were generated and by what.
 
 | Axis | Values |
 |---|---|
+| W | 1, 2, 4, 8 um |
 | L | 0.13, 0.2, 0.3, 0.5, 1.0 um |
 | vds | 0.1 to 1.2 V in 0.1 V steps |
 | vgs | 0 to 1.2 V in 25 mV steps |
 
-Each device is one finger of W = 1 um, with source and body together, and
+Each device is one finger of width w_um, with source and body together, and
 every value is given a micron of width. For the PMOS, vgs, vds and the current
 are magnitudes. The columns come from the PSP operating-point variables:
 
@@ -100,9 +102,33 @@ vgs = 0.6 V, for both devices: gm/ID within 5% and gds within 10% of a finite
 difference of the table's own current, cg within 5% and cd, cgd and cdg within
 10% of an AC run of one device at 1 MHz.
 
-The current density that gives gm/ID = 12 at L = 0.13 um and vds = 0.6 V, and
-its vgs, read with `Table.at_gmid(0.13, 0.6, 12)` from the tables of
-`make devicedata`:
+Every lookup takes the width of one finger as `w_um`, which defaults to 1 um.
+Pass the finger width of a wide device, because the tables hold single-finger
+devices and the comparator's netlist writes a device of several fingers as m
+copies of one. A width between two swept ones is interpolated linearly in
+log W, and a width outside 1 to 8 um is refused. The capacitances and the PMOS
+follow an edge term in 1/W, but the NMOS vgs at a fixed current density goes
+on falling as the width doubles (by 6, 10 and 15 mV from 1 to 8 um at tt,
+L = 0.5 um and 2.5 uA/um), which no 1/W term gives. Log W lies between the two.
+Against direct DC runs of single devices at 1.5 to 6 um (the NMOS at tt and
+ss_cold, the PMOS at tt and ff_hot), linear interpolation in 1/W left the vgs
+up to 3.0 mV off and log W up to 2.0 mV.
+
+The unit tests check the vgs of a wide NMOS at tt and vds = 0.6 V against a
+direct DC run of that device, within 5 mV:
+
+| W | L | Current density | Table | Direct run | 1 um table |
+|---|---|---|---|---|---|
+| 8 um | 1.0 um | 0.32 uA/um | 214.2 mV | 215.7 mV | 242.7 mV |
+| 8 um | 0.5 um | 2.5 uA/um | 314.0 mV | 314.8 mV | 345.5 mV |
+| 5.5 um | 0.5 um | 2.5 uA/um | 322.1 mV | 323.3 mV | 345.5 mV |
+
+The width is a column of the table file. `load()` refuses a file without it,
+so after an update you must run `make devicedata` again.
+
+The current density that gives gm/ID = 12 at W = 1 um, L = 0.13 um and
+vds = 0.6 V, and its vgs, read with `Table.at_gmid(0.13, 0.6, 12)` from the
+tables of `make devicedata`:
 
 | Corner | NMOS uA/um | NMOS vgs | PMOS uA/um | PMOS vgs |
 |---|---|---|---|---|
@@ -122,17 +148,28 @@ its vgs, read with `Table.at_gmid(0.13, 0.6, 12)` from the tables of
 |---|---|
 | pair_offset_sigma | sigma(Vos) = sqrt(sigma(dVth)^2 + (sigma(dbeta/beta) / (gm/ID))^2) |
 | mirror_ratio_sigma | sigma(dI/I) = sqrt((gm/ID)^2 (sVth_ref^2 + sVth_out^2) + sbeta_ref^2 + sbeta_out^2) |
-| regeneration_tau | tau = C_load / (gm_n + gm_p) at the metastable point |
-| settling_tau | tau = C_node / gm_load |
+| regeneration_tau | tau = C_load / (gm_n + gm_p - gds_n - gds_p) at the metastable point |
+| settling_tau | tau = C_node / (gm_load + gds) |
 | residue | what is left of a step after time t: step exp(-t / tau) |
 
 The offset and ratio predictions are first order in the mismatch and take the
-gm/ID of the devices at their bias. A mirror's output of m units counts as one
-device of m W L. The regeneration constant leaves out the output conductance
-of the four latch devices, and the settling constant that of the load, so both
-read a few percent fast. The settling constant is small-signal: a full-scale
-step that turns the diode load off settles more slowly than its residue says,
-which is the recovery failure of finding 11 of the review.
+gm/ID of the devices at their bias, read from the table of the device in
+question, with that device's own mismatch coefficients. A mirror's output of m
+units counts as one device of m W L.
+
+Both time constants count the output conductance from the tables, and it acts
+in opposite directions. In the latch, each inverter's gm drives the two nodes
+apart while its output conductance pulls its own node back, so gds slows the
+regeneration. On a diode-connected node, gds is one more conductance to the
+rail beside the diode's gm, so it speeds the settling. Pass every output
+conductance on the node as gds, the diode's own included. Without gds, the
+regeneration constant came out 6% short of the simulated one at tt, and the
+settling constant 8% long for an NMOS diode at ff_hot. With gds counted and
+each device read at its own width, the regeneration constant is still 0.4 to
+0.8% short (at tt and at ss_cold), and the settling constant up to 0.5% long
+at the points of the cross-checks (`make crosscheck`). The settling constant
+is small-signal. A full-scale step that turns the diode load off settles more slowly than its
+residue says, which is the recovery failure of finding 11 of the review.
 
 The capacitances that the cross-checks pass in come from the tables. A latch
 node holds its own drains and the other inverter's gates, and the other node
@@ -142,16 +179,25 @@ together, so its node holds C + W (cg + cd - cgd - cdg).
 
 ## Cross-checks
 
-Each prediction is compared with ngspice at one point at tt. `make crosscheck`
-printed:
+Each prediction is compared with ngspice at tt, for both devices. The latch
+is also compared at ss_cold and an NMOS diode at ff_hot. Each device is read
+from the tables at its own width, so the NMOS pair deck is biased at the vgs
+that the table gives a 4 um device (329.1 mV, against 345.5 mV at 1 um).
+After `make devicedata`, `make -o devicedata crosscheck` printed:
 
-| Check | Point | Prediction | Simulation | Ratio | Tolerance |
-|---|---|---|---|---|---|
-| Pair offset sigma | NMOS 4 by 0.5 um, 2.5 uA/um, vds 0.6 V, 100 samples, seed 1 | 3.929 mV | 4.065 mV | 0.967 | 20% |
-| Pair offset sigma | PMOS 1 by 0.13 um, 5 uA/um, vds 0.6 V, 100 samples, seed 1 | 8.849 mV | 9.090 mV | 0.974 | 20% |
-| Mirror ratio sigma | NMOS 1:2, units of 2 by 1 um, 5 uA, 100 samples, seed 1 | 4.504 % | 4.354 % | 1.034 | 20% |
-| Regeneration time constant | NMOS 1 um, PMOS 2 um, L 0.3 um, 20 fF a node | 108.7 ps | 115.7 ps | 0.939 | 30% |
-| Settling time constant | PMOS diode 1 by 0.3 um, 2.5 uA, 10 fF | 381.8 ps | 373.8 ps | 1.022 | 20% |
+| Check | Corner | Point | Prediction | Simulation | Ratio | Tolerance |
+|---|---|---|---|---|---|---|
+| Pair offset sigma | tt | NMOS 4 by 0.5 um, 2.5 uA/um, vds 0.6 V, 100 samples, seed 1 | 3.928 mV | 4.066 mV | 0.966 | 20% |
+| Pair offset sigma | tt | PMOS 1 by 0.13 um, 5 uA/um, vds 0.6 V, 100 samples, seed 1 | 8.849 mV | 9.090 mV | 0.974 | 20% |
+| Mirror ratio sigma | tt | NMOS 1:2, units of 2 by 1 um, 5 uA, 100 samples, seed 1 | 4.527 % | 4.354 % | 1.040 | 20% |
+| Mirror ratio sigma | tt | PMOS 1:1, 1 by 0.5 um, 2 uA, 200 samples, seed 1 | 5.178 % | 5.114 % | 1.013 | 20% |
+| Regeneration time constant | tt | NMOS 1 um, PMOS 2 um, L 0.3 um, 20 fF a node | 115.3 ps | 115.7 ps | 0.996 | 30% |
+| Regeneration time constant | ss_cold | the same latch | 142.6 ps | 143.7 ps | 0.992 | 30% |
+| Settling time constant | tt | PMOS diode 1 by 0.3 um, 2.5 uA, 10 fF | 375.3 ps | 373.8 ps | 1.004 | 20% |
+| Settling time constant | ff_hot | NMOS diode 2 by 0.5 um, 5 uA, 15 fF | 301.8 ps | 300.2 ps | 1.005 | 20% |
+
+The time constants have no sampling error, so the unit tests also require
+each of the four to lie within 5% of its simulation.
 
 The benches are these:
 
@@ -168,23 +214,28 @@ The benches are these:
   of the reference's size, as the mirror generator draws it. A single 4 um
   output device carried 11.4 uA at the nominal point, against twice the
   reference's 5 uA (narrow-width effect), and that scaled the first version's
-  figure by the same 14%.
+  figure by the same 14%. The PMOS mirror has its sources at VDD and draws
+  2 uA out of each diode, with 200 samples. Its diodes start at VDD/2
+  (`.nodeset`), because from zero one sample met a singular matrix and needed
+  gmin stepping.
 - The latch bench finds the metastable voltage from an inverter with its
   input and output joined, then starts three latches from it with imbalances
   of 0.1, 1 and 10 mV. The figure is minus the slope of the time at which the
   two nodes are 0.6 V apart against the logarithm of the imbalance.
-- The settling bench steps the current of a PMOS diode-connected node up by 2%
-  in 1 ps and takes the time to 1 - 1/e of the final change.
+- The settling bench steps the current of a diode-connected node (a PMOS to
+  VDD or an NMOS to ground) up by 2% in 1 ps and takes the time to 1 - 1/e of
+  the final change.
 
 `python3 -m iguardmatch.sizing.crosscheck --samples 500 --seed 2`, and the
-same with `--seed 3`, put the sampling error of the 100-sample figures in
+same with `--seed 3`, put the sampling error of the mismatch figures in
 scale:
 
 | Check | Seed 2 ratio | Seed 3 ratio |
 |---|---|---|
 | Pair offset sigma, NMOS, 500 samples | 1.044 | 0.966 |
 | Pair offset sigma, short PMOS, 500 samples | 1.021 | 0.951 |
-| Mirror ratio sigma, 500 samples | 0.992 | 0.933 |
+| Mirror ratio sigma, NMOS, 500 samples | 0.992 | 0.933 |
+| Mirror ratio sigma, PMOS, 500 samples | 1.034 | 0.965 |
 
 Each tolerance catches a factor of 2 in either direction. The unit tests also
 make each prediction with the other device's data and require it to fail
@@ -192,11 +243,13 @@ make each prediction with the other device's data and require it to fail
 
 | Check | Swapped data | Ratio |
 |---|---|---|
-| Pair offset sigma, NMOS | PMOS mismatch coefficients | 0.551 |
+| Pair offset sigma, NMOS | PMOS mismatch coefficients | 0.550 |
 | Pair offset sigma, short PMOS | NMOS mismatch coefficients | 1.701 |
-| Mirror ratio sigma | PMOS mismatch coefficients | 0.589 |
-| Regeneration time constant | the NMOS read from the PMOS table and the PMOS from the NMOS table, at the right biases | 0.511 |
-| Settling time constant | the load read from the NMOS table | 0.706 |
+| Mirror ratio sigma, NMOS | PMOS mismatch coefficients | 0.592 |
+| Mirror ratio sigma, PMOS | gm/ID from the NMOS table | 1.502 |
+| Mirror ratio sigma, PMOS | NMOS mismatch coefficients | 1.776 |
+| Regeneration time constant | the NMOS read from the PMOS table and the PMOS from the NMOS table, at the right biases and widths | 0.510 |
+| Settling time constant | the load read from the NMOS table | 0.669 |
 
 The latch check runs at L = 0.3 um because at 0.13 um the two devices of a
 balanced inverter have nearly the same transconductance a micron at the
@@ -280,21 +333,26 @@ following a source in series with an input gate: +5 mV on INP's device and
 Each is compared with ngspice in `make test` at the points below, with the
 design in `designs/comparator.toml` (split-tail unless named). `make
 comparatorchecks` prints the same (the offset split with its one-group Monte
-Carlo runs takes about 105 runs of the offset deck).
+Carlo runs takes about 105 runs of the offset deck). Every device is read from
+the tables at the width of one of its fingers, and a finger narrower than
+1 um is read at 1 um, where the width axis starts. The recovery, delay and
+energy rows and the listed misses below were printed by
+`python3 -m pytest -q -s tests/test_sizing_dynamics.py tests/test_sizing_energy.py`,
+and the kickback rows by `python3 -m pytest -q -s tests/test_sizing_kickback.py`.
 
 | Check | Point | Prediction | Simulation | Ratio | Tolerance |
 |---|---|---|---|---|---|
-| Kickback | split-tail, ff_hot, 0.3 V | 9.63 mV | 7.98 mV | 1.21 | 30% |
-| Kickback | split-tail, ff_hot, 0.6 V | 11.92 mV | 10.28 mV | 1.16 | 30% |
-| Kickback | split-tail, ff_hot, 0.9 V | 15.96 mV | 14.86 mV | 1.07 | 30% |
-| Kickback | plain, ff_hot, 0.3 V | 8.74 mV | 10.10 mV | 0.87 | 30% |
-| Kickback | plain, ff_hot, 0.6 V | 9.17 mV | 8.48 mV | 1.08 | 30% |
-| Kickback | plain, ff_hot, 0.9 V | 11.63 mV | 9.54 mV | 1.22 | 30% |
+| Kickback | split-tail, ff_hot, 0.3 V | 9.52 mV | 7.98 mV | 1.19 | 30% |
+| Kickback | split-tail, ff_hot, 0.6 V | 11.78 mV | 10.28 mV | 1.15 | 30% |
+| Kickback | split-tail, ff_hot, 0.9 V | 15.70 mV | 14.86 mV | 1.06 | 30% |
+| Kickback | plain, ff_hot, 0.3 V | 8.49 mV | 10.10 mV | 0.84 | 30% |
+| Kickback | plain, ff_hot, 0.6 V | 8.98 mV | 8.48 mV | 1.06 | 30% |
+| Kickback | plain, ff_hot, 0.9 V | 11.38 mV | 9.54 mV | 1.19 | 30% |
 | Offset, double-tail input pair alone | tt, 0.6 V, seeds 1 to 20 | 2.536 mV | 2.467 mV | 1.028 | 30% |
 | Offset, input pair alone | tt, 0.6 V, seeds 1 to 20 | 2.530 mV | 2.340 mV | 1.081 | 30% |
-| Recovery residue | tt, 0.6 V, after three cycles at 1.2 V | -4.187 mV | -3.625 mV | 1.155 | 30% |
-| Delay, settled 1 mV, slower sign | ss_cold, 0.9 V | 348.3 ps | 304.5 ps | 1.144 | 20% |
-| Energy, clock pin counted | ff_hot, 0.6 V | 189.1 fJ | 184.5 fJ | 1.025 | 15% |
+| Recovery residue | tt, 0.6 V, after three cycles at 1.2 V | -3.843 mV | -3.625 mV | 1.060 | 30% |
+| Delay, settled 1 mV, slower sign | ss_cold, 0.9 V | 358.0 ps | 304.5 ps | 1.175 | 20% |
+| Energy, clock pin counted | ff_hot, 0.6 V | 189.7 fJ | 184.5 fJ | 1.028 | 15% |
 
 The offset split's groups are checked where they hold at least a fifth of the
 predicted variance. At tt and 0.6 V the prediction is 4.51 mV in all, and the
@@ -309,9 +367,15 @@ These comparisons miss and stay in the tests as listed misses:
 
 | Check | Prediction | Simulation | Ratio | Cause |
 |---|---|---|---|---|
-| Recovery residue, ss_cold, 0.9 V | -5.39 mV | -1.99 mV | 2.70 | the common level during the pulse falls below the predicted one, and the NMOS switch, the only one conducting there, grows strongly |
-| Delay, settled 1 mV, tt, 0.6 V | 271 ps | 214 ps | 1.27 | the regeneration term stands for a hand-over that overlaps the first stage's fall |
-| Delay after full scale, ss_cold, 0.9 V | none | 379 ps | | the predicted residue (5.4 mV) outweighs the 2.65 mV signal, so no delay is predicted where the run decides right |
+| Recovery residue, ss_cold, 0.9 V | refused | -1.99 mV | | the input device has 104.9 mV across it at the threshold, below 2 / (gm/ID) of its 4 um finger (105.5 mV), so the prediction takes it for triode |
+| Delay, settled 1 mV, tt, 0.6 V | 283.0 ps | 214.1 ps | 1.322 | the regeneration term (184 ps) stands for a hand-over that overlaps the first stage's fall |
+| Delay after full scale, ss_cold, 0.9 V | none | 379 ps | | no residue is predicted at this point, so no delay is predicted where the run decides right |
+
+The input device at ss_cold and 0.9 V sits at the edge of saturation. Read at
+1 um, where 2 / (gm/ID) is 92.9 mV, the recovery prediction was -5.39 mV
+against -1.99 mV (ratio 2.70), because the common level during the pulse
+falls below the predicted one and the NMOS switch, the only one conducting
+there, grows strongly.
 
 The delay check models the settled-input decision. After full scale the
 decision at ss_cold and 0.9 V took 379 ps, against 304.5 ps settled.
