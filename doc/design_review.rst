@@ -399,6 +399,78 @@ measured the preamplifier alone.
        confirmation runs of sizing part 3 remain, and the row
        ``kickback_threshold_range`` stands in ``signoff/pending``.
 
+Area
+----
+
+The seventh measurement drew point B3's device groups one cell each with the
+first generators, and the review that followed read the result against the
+whole plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - Nothing estimated the area before the layout. Drawn one cell each,
+       B3's groups took 1142 um2 before routing and rings for 71 um2 of gate,
+       against 600 um2 with the ring. Dummies between units, 2 um source
+       shields, four buses a pair, a split-tail mirror of one-finger units
+       and a 4 by 4 um gate capacitor took the area.
+     - high
+     - The comparator is drawn as a few shared rows in one ring of each
+       kind. The primitives gain dense options (units sharing diffusion,
+       low shields, several groups in one mirrored row), and each trade is
+       measured by the pair bench and the drain balance on the drawn row.
+     - Dense options built. igm_pair_dense is held by pair_offset_dense at
+       seven corners. The area estimate of the search comes with the
+       floorplan cell and sizing part 3.
+   * - 31
+     - A sum of row areas ignores that stacked rows take the width of the
+       widest and that the rings add to every side. Rows summing to 389 um2
+       stack to 504 um2, and to about 609 um2 with both rings.
+     - high
+     - The area figure is the bounding box of a floorplan cell drawn from
+       the row plan, checked against klayout.db's box of its GDS, with a
+       budget of 480 um2 until the first routed layout corrects it.
+     - Not built. The floorplan cell and its area tests come next.
+   * - 32
+     - The density trade was to be measured on the preamplifier's pair,
+       whose drains are static. The nodes where 0.2 fF is 1 mV are the
+       double-tail stage's first-stage nodes, and in a dense row with low
+       shields the two drain buses face different neighbours.
+     - high
+     - The dense pair is signed off at the double-tail input pair's size
+       through the precharged-drain pair bench. A dense row keeps a shield of
+       its own net beside each drain bus, and the balance of each mirrored
+       net pair is measured on the extracted row against 0.04 fF.
+     - igm_pair_dense and pair_offset_dense (-3 to -57 uV), the Metal1
+       fault on one drain, and the balance on the extracted cells: DA - DB
+       of the dense pair 4.85 aF, OUTN - OUTP of igm_row_latch -1.98 aF and
+       DIN - DIP -0.002 aF. With one gate level a net, DIN - DIP was
+       -388.9 aF, so the row's gate bars now share a level a mirrored pair,
+       split at the middle.
+   * - 33
+     - The area score served only B3's groups, and sign-off cells drawn at
+       the point's size would change with every sizing commit.
+     - high
+     - The search builds each candidate's row plan from its own groups, and
+       the dense sign-off cells stay at fixed, recorded points.
+     - The dense cells are at fixed points in ``designs/primitives.toml``.
+       The rest comes with the search.
+   * - 34
+     - The new code paths came with passing cases only.
+     - medium
+     - A failing case for each: a refusal that names its cause, a shared end
+       dummy removed and a group moved (geometry test), the dense pair's
+       Metal1 fault, and a recorded digest of today's cells.
+     - ``tests/test_digest.py``, ``tests/test_dense.py``,
+       ``tests/test_row.py`` and the faults of the dense cells.
+
 Open points of the first landing
 --------------------------------
 

@@ -1,6 +1,7 @@
 """Geometry test of drawn primitives"""
 
 import argparse
+import hashlib
 import itertools
 import math
 import sys
@@ -91,6 +92,7 @@ class Report:
     centroids: dict = field(default_factory=dict)   # device key -> (x, y) in nm
     groups: dict = field(default_factory=dict)      # group name -> device keys
     dummy_centroid: tuple = None
+    axes: dict = field(default_factory=dict)        # group name -> centroid of all its gates
     declared: int = None                            # devices the design declares
     failures: list = field(default_factory=list)
 
@@ -372,13 +374,15 @@ def check_dummy_rows(report):
 
 
 def centroid_mode(value):
-    """The centroid check asked for: None, "all" or "gate"."""
+    """The centroid check asked for: None, "all", "gate" or "groups"."""
     if value is False:
         return None
     if value is True or value == "all":
         return "all"
     if value == "gate":
         return "gate"
+    if isinstance(value, dict) and value:
+        return "groups"
     raise ValueError(f"unknown centroid mode {value!r}; known: False, True, 'all', 'gate'")
 
 
@@ -396,15 +400,58 @@ def furthest_pair(centroids, keys):
     return worst, spread[worst], beyond, len(pairs)
 
 
-def check_centroid(report, mode="all"):
+def check_axis(report, devices, groups):
+    """Named groups of devices (kind, gate, drain, source), each placed as mirror images
+    about one axis. The centroid of all gates of every group must lie on the centroid
+    of the dummies, or without dummies on that of the first group."""
+    limit = CENTROID_TOLERANCE ** 2
+    report.centroids = {key: gate_centroid(gates) for key, gates in devices.items()}
+    for name, members in groups.items():
+        keys = [device_key(kind, gate, drain, source) for kind, gate, drain, source in members]
+        missing = [key for key in keys if key not in devices]
+        for key in missing:
+            report.fail(f"group {name}: {device_name(key)} is not in the layout")
+        if not missing:
+            report.groups[f"group {name}"] = keys
+            report.axes[name] = gate_centroid([g for key in keys for g in devices[key]])
+    if not report.axes:
+        return
+
+    # Report every group off the axis, the furthest first
+    dummies = [g for g in report.gates if g.dummy]
+    if dummies:
+        axis, what = gate_centroid(dummies), "the centroid of the dummies"
+    else:
+        first = next(iter(report.axes))
+        axis, what = report.axes[first], f"that of group {first}"
+    spreads = sorted(((squared_distance(axis, middle), name)
+                      for name, middle in report.axes.items()), reverse=True)
+    for distance, name in spreads:
+        if distance > limit:
+            report.fail(f"centroid of group {name} lies {nm_text(math.sqrt(distance))} nm "
+                        f"from {what}, more than {CENTROID_TOLERANCE} nm, so the group "
+                        "is off the row's axis")
+
+
+def check_centroid(report, mode="all", groups=None):
     devices = {key: gates for key, gates in report.devices.items() if not gates[0].dummy}
+    if mode == "groups":
+        check_axis(report, devices, groups)
+    elif check_groups(report, devices, mode) is False:
+        return
+    check_dummy_centroid(report)
+
+
+def check_groups(report, devices, mode):
+    """Common centroids of all devices, or of the devices on each gate net; False
+    when there is no group to check."""
     limit = CENTROID_TOLERANCE ** 2
 
     # Form the groups
     if mode == "all":
         if len(devices) < 2:
             report.fail(f"called common centroid but yields {len(devices)} device(s)")
-            return
+            return False
         report.groups = {"all devices": list(devices)}
     elif mode == "gate":
         by_gate = {}
@@ -414,7 +461,7 @@ def check_centroid(report, mode="all"):
         if not report.groups:
             report.fail("called common centroid by gate but no gate net holds two devices "
                         f"({len(devices)} device(s) on {len(by_gate)} gate net(s))")
-            return
+            return False
     else:
         raise ValueError(f"unknown centroid mode {mode!r}")
     report.centroids = {key: gate_centroid(gates) for key, gates in devices.items()}
@@ -431,8 +478,11 @@ def check_centroid(report, mode="all"):
                     f"{nm_text(math.sqrt(-distance))} nm apart, more than "
                     f"{CENTROID_TOLERANCE} nm ({beyond} of {pairs} device pairs beyond it)")
 
-    # Compare the dummies with the mean of the device centroids. A group
-    # without dummies is left to the end-dummy check.
+
+def check_dummy_centroid(report):
+    """Compare the dummies with the mean of the device centroids. A group
+    without dummies is left to the end-dummy check."""
+    limit = CENTROID_TOLERANCE ** 2
     dummies = [g for g in report.gates if g.dummy]
     if not dummies:
         return
@@ -507,7 +557,7 @@ def check(path, guarded=False, dummies=False, centroid=False, declared=None):
         report.fail(str(err))
         mode = None
     if mode:
-        check_centroid(report, mode)
+        check_centroid(report, mode, centroid if mode == "groups" else None)
 
     # Guard rings
     for kind, region in taps.items():
@@ -530,6 +580,24 @@ def check(path, guarded=False, dummies=False, centroid=False, declared=None):
     return report
 
 
+def digest(path):
+    """sha256 of a GDS's geometry: the merged polygons of every layer and every text.
+
+    Merging makes the figure independent of how Magic cuts a shape into boxes."""
+    layout, top = read(path)
+    lines = [top.name]
+    infos = sorted((layout.get_info(index).layer, layout.get_info(index).datatype, index)
+                   for index in layout.layer_indexes())
+    for number, datatype, index in infos:
+        polygons = sorted(p.to_s() for p in kdb.Region(top.begin_shapes_rec(index)).merged().each())
+        texts = sorted(f"{it.shape().text.string} {it.shape().text.trans.disp.to_s()}"
+                       for it in top.begin_shapes_rec(index).each() if it.shape().is_text())
+        if polygons or texts:
+            lines.append(f"layer {number}/{datatype}")
+            lines += polygons + texts
+    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
+
+
 def summary(report):
     lines = []
     devices = report.devices
@@ -547,6 +615,8 @@ def summary(report):
         for key in keys:
             x, y = report.centroids[key]
             lines.append(f"    centroid of {device_name(key)}: ({nm_text(x)}, {nm_text(y)}) nm")
+    for name, (x, y) in report.axes.items():
+        lines.append(f"  centroid of group {name}: ({nm_text(x)}, {nm_text(y)}) nm")
     if report.dummy_centroid is not None:
         x, y = report.dummy_centroid
         lines.append(f"  centroid of the dummies: ({nm_text(x)}, {nm_text(y)}) nm")

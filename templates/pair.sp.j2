@@ -1,7 +1,8 @@
 Differential pair offset bench
 * Written by iguardmatch.benches from pair.sp.j2; do not edit.
 {%- set pairs = [("cc", "igm_pair_centroid", "offset_centroid_uv"),
-                 ("id", "igm_pair_interdigitated", "offset_interdigitated_uv")] %}
+                 ("id", "igm_pair_interdigitated", "offset_interdigitated_uv"),
+                 ("dn", "igm_pair_dense", "offset_dense_uv")] %}
 {%- set range_mv, steps = 8.192, 13 %}
 
 * Defaults for a run by hand
@@ -57,7 +58,7 @@ let level = v(ref_level)
 let tstep = period / 2000
 save{% for tag, cell, figure in pairs %} da_{{ tag }} db_{{ tag }}{% endfor %}
 
-* Bisect both pairs at once
+* Bisect every pair at once
 while step < {{ steps }}
 {%- for tag, cell, figure in pairs %}
   let vid_{{ tag }} = (low_{{ tag }} + high_{{ tag }}) / 2

@@ -9,7 +9,7 @@ from iguardmatch import benches, spicerun
 from iguardmatch.spicerun import SpiceError
 
 CASES = Path(__file__).parent / "cases"
-FIGURES = ("offset_centroid_uv", "offset_interdigitated_uv")
+FIGURES = ("offset_centroid_uv", "offset_interdigitated_uv", "offset_dense_uv")
 
 # Stand-in cells: nvt = 40 mV and 10 fF on each drain before the extra load
 NVT = 40e-3
@@ -44,19 +44,22 @@ def test_renderer_writes_the_pair_bench(tmp_path, capsys):
     assert ".lib" not in text and ".include" not in text
     assert "xcc ga_cc gb_cc da_cc db_cc s_cc 0 igm_pair_centroid" in text
     assert "xid ga_id gb_id da_id db_id s_id 0 igm_pair_interdigitated" in text
+    assert "xdn ga_dn gb_dn da_dn db_dn s_dn 0 igm_pair_dense" in text
 
 
 # Hand values, nvt ln(C_A / C_B) with 10 fF and the extra load on one drain:
 #   40 mV ln(10.5 / 10) = +1951.6 uV     40 mV ln(10 / 10.2) = -792.1 uV
+#   40 mV ln(10 / 10.3) = -1182.4 uV
 #   40 mV ln(10 / 12.2) = -7954.0 uV     40 mV ln(12.2 / 10) = +7954.0 uV (just inside 8.192 mV)
 @pytest.mark.parametrize("stand_in, extra, hand", [
-    ("a", dict(cc=(0.5e-15, 0), id=(0, 0.2e-15)), (1951.6, -792.1)),
-    ("b", dict(cc=(0, 0.5e-15), id=(0.2e-15, 0)), (-1951.6, 792.1)),
-    ("inside", dict(cc=(0, 2.2e-15), id=(2.2e-15, 0)), (-7954.0, 7954.0)),
+    ("a", dict(cc=(0.5e-15, 0), id=(0, 0.2e-15), dn=(0, 0.3e-15)), (1951.6, -792.1, -1182.4)),
+    ("b", dict(cc=(0, 0.5e-15), id=(0.2e-15, 0), dn=(0.3e-15, 0)), (-1951.6, 792.1, 1182.4)),
+    ("inside", dict(cc=(0, 2.2e-15), id=(2.2e-15, 0), dn=(2.2e-15, 0)),
+     (-7954.0, 7954.0, 7954.0)),
 ])
 def test_offsets_against_hand_values(tmp_path, stand_in, extra, hand):
-    assert balance_uv(*extra["cc"]) == pytest.approx(hand[0], abs=0.1)
-    assert balance_uv(*extra["id"]) == pytest.approx(hand[1], abs=0.1)
+    for tag, value in zip(("cc", "id", "dn"), hand):
+        assert balance_uv(*extra[tag]) == pytest.approx(value, abs=0.1)
 
     print(f"pair bench on stand-in {stand_in}")
     found = spicerun.run(bench_on(stand_in, tmp_path), tmp_path, expect=FIGURES)
@@ -68,7 +71,7 @@ def test_offsets_against_hand_values(tmp_path, stand_in, extra, hand):
 
 def test_balance_past_the_range_prints_no_offset(tmp_path):
     # 40 mV ln(12.4 / 10) = 8604.5 uV, past +8.192 mV on the centroid pair and -8.192 mV
-    # on the interdigitated pair
+    # on the interdigitated and the dense pair
     assert balance_uv(2.4e-15, 0) == pytest.approx(8604.5, abs=0.1)
     print("pair bench on stand-in beyond")
     deck = bench_on("beyond", tmp_path)
@@ -76,10 +79,12 @@ def test_balance_past_the_range_prints_no_offset(tmp_path):
         spicerun.run(deck, tmp_path, expect=FIGURES)
 
     log = (tmp_path / f"{deck.stem}.log").read_text()
-    for cell in ("igm_pair_centroid", "igm_pair_interdigitated"):
+    for cell in ("igm_pair_centroid", "igm_pair_interdigitated", "igm_pair_dense"):
         assert f"{cell}: no balance within +-8.192 mV, no offset" in log
     with pytest.raises(SpiceError, match="offset_interdigitated_uv was not printed"):
         spicerun.figures(log, expect=FIGURES[1:])
+    with pytest.raises(SpiceError, match="offset_dense_uv was not printed"):
+        spicerun.figures(log, expect=FIGURES[2:])
 
 
 def test_drain_that_never_crosses_fails(tmp_path):
@@ -89,6 +94,7 @@ def test_drain_that_never_crosses_fails(tmp_path):
         spicerun.run(deck, tmp_path, expect=FIGURES)
     log = (tmp_path / f"{deck.stem}.log").read_text()
     assert "igm_pair_interdigitated: a drain did not cross the level, no offset" in log
+    assert "offset_dense_uv" in log
 
 
 def test_missing_deck_fails(tmp_path):

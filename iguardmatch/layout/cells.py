@@ -7,13 +7,15 @@ from pathlib import Path
 
 from .fingers import ArrayLayout, FingerArray, schematic_devices
 from .geometry import Cell, GeometryError
+from .groups import Group, GroupLayout, GroupRow
+from .groups import schematic_devices as group_devices
 from .mirror import Mirror, MirrorLayout
 from .mirror import schematic_devices as mirror_devices
 from ..netlist import render
 from .pair import Pair, PairLayout
 from .pair import schematic_devices as pair_devices
 from .ring import Ring
-from .rows import SHIELD_HEIGHT
+from .rows import SHIELD_HEIGHT, Device
 from .rules import RuleError, rule
 
 # Space from the enclosed devices to the inner edge of a ring; it keeps the
@@ -41,7 +43,8 @@ class Design:
     netlist: str
     guarded: bool       # every MOS must sit inside a closed ring of its tap type
     dummies: bool       # every row must end in a dummy at both ends
-    centroid: object = False    # True: one common-centroid group; "gate": a group a gate net
+    centroid: object = False    # True: one common-centroid group; "gate": a group a gate net;
+                                # a dict: named groups, each centred on one axis
     devices: list = None        # the schematic's device entries, which the layout must hold
 
 
@@ -158,10 +161,12 @@ def ringed_design(entry, generator, params, layout, devices, source, what, centr
 
 def pair_design(entry, source):
     with refused_as(entry["name"], f"{entry['name']}_pair"):
-        params = row_params(entry, Pair, rows=1, source="common")
+        params = row_params(entry, Pair, rows=1, source="common", shared=False,
+                            low_shields=False)
         layout = PairLayout(params)
+    dense = "dense " if params.shared else ""
     return ringed_design(entry, "pair", params, layout, pair_devices(params),
-                         source, f"{params.pattern} pair",
+                         source, f"{dense}{params.pattern} pair",
                          centroid=params.pattern == "centroid")
 
 
@@ -175,8 +180,55 @@ def mirror_design(entry, source):
                          centroid="gate" if params.pattern == "centroid" else False)
 
 
+def group_device(name, group, side, value):
+    """A device of a row's group from its table: letter and d, g and s nets."""
+    where = f"{name} group {group} {side}"
+    if not isinstance(value, dict):
+        raise GeometryError(f"{where} must be a table of device, d, g and s")
+    missing = [key for key in ("device", "d", "g", "s") if key not in value]
+    if missing:
+        raise GeometryError(f"{where} has no {', '.join(missing)}")
+    nets = [value[key] for key in ("device", "d", "g", "s")]
+    if not all(isinstance(net, str) and net and not any(c.isspace() for c in net)
+               for net in nets):
+        raise GeometryError(f"{where} has a letter or net that is not a name: {nets!r}")
+    return value["device"], Device(value["g"], value["d"], value["s"])
+
+
+def row_design(entry, source):
+    """A row of groups, each a pair of devices placed as mirror images."""
+    name = entry["name"]
+    tables = entry["group"]
+    if not isinstance(tables, list) or not all(isinstance(t, dict) for t in tables):
+        raise GeometryError(f"{name}: group must be a list of tables")
+    groups, fingers = [], []
+    for n, table in enumerate(tables, start=1):
+        group = table.get("name", str(n))
+        left, first = group_device(name, group, "left", table.get("left"))
+        right, second = group_device(name, group, "right", table.get("right"))
+        groups.append(Group(group, nm(table["l_um"], f"{name} group {group} l_um"),
+                            left, right, {left: first, right: second}))
+        fingers.append(table.get("fingers", 1))
+    with refused_as(name, f"{name}_row"):
+        params = GroupRow(
+            name=f"{name}_row", kind=entry["kind"], w=nm(entry["w_um"], f"{name} w_um"),
+            groups=tuple(groups), order=entry.get("order", ""),
+            dummies=entry.get("dummies", 1), shared=entry.get("shared", False),
+            low_shields=entry.get("low_shields", False),
+            shield=nm(entry.get("shield_um", SHIELD_HEIGHT / 1000), f"{name} shield_um"),
+            fingers=tuple(fingers))
+        layout = GroupLayout(params)
+
+    # Each group's devices, keyed as the geometry test finds them
+    centroid = {g.name: [(params.kind, d.gate, d.drain, d.source)
+                         for d in (g.devices[g.left], g.devices[g.right])] for g in groups}
+    names = " and ".join(g.name for g in groups)
+    return ringed_design(entry, "row", params, layout, group_devices(params), source,
+                         f"row of the groups {names}", centroid=centroid)
+
+
 GENERATORS = {"fingers": fingers_design, "ring": ring_design, "pair": pair_design,
-              "mirror": mirror_design}
+              "mirror": mirror_design, "row": row_design}
 
 
 def load(path):

@@ -33,6 +33,8 @@ class Pair(MosKind):
     source: str = "common"
     order: str = ""     # units left to right, rows split by "/", e.g. "ABBA"
     shield: int = SHIELD_HEIGHT     # height of the source buses
+    shared: bool = False            # units share diffusion, dummies only at the row ends
+    low_shields: bool = False       # a source shield of bus height beside each drain bus
 
     def __post_init__(self):
         if self.pattern not in PATTERNS:
@@ -53,6 +55,14 @@ class Pair(MosKind):
         if self.pattern == "centroid" and self.fingers % 2:
             raise PairError(f"{self.name}: a common centroid needs an even number of fingers "
                             f"a device, not {self.fingers}")
+
+        for option in ("shared", "low_shields"):
+            if not isinstance(getattr(self, option), bool):
+                raise PairError(f"{self.name}: {option} must be true or false, "
+                                f"not {getattr(self, option)!r}")
+        if self.low_shields and self.source != "common":
+            raise PairError(f"{self.name}: low shields need a common source, because the "
+                            f"shield between the drain buses carries it")
 
         check_grid(self.shield, f"{self.name} shield height")
         if self.shield < BUS_HEIGHT:
@@ -102,14 +112,22 @@ class Pair(MosKind):
         """Devices and buses of each row. One row with separate sources is tied,
         because its end units, both of one device, would leak to the rail."""
         slots = ("S", "DA", "DB", "S") if self.source == "common" else ("SA", "DA", "DB", "SB")
+        heights = ()
+        if self.low_shields:
+            slots = ("S", "DA", "S", "DB", "S")
+            heights = (BUS_HEIGHT,) * len(slots)
         tied = self.source == "separate" and self.rows == 1
-        return [RowSpec(order, self.devices, slots, tied) for order in self.unit_order()]
+        return [RowSpec(order, self.devices, slots, tied, self.shared, heights)
+                for order in self.unit_order()]
 
     def layout_rows(self):
         """The gates and diffusion nets of every row, checked for balance."""
-        rows = [build_row(spec.order, spec.devices, self.unit, self.dummies, self.rail,
-                          spec.tied)
-                for spec in self.row_specs()]
+        try:
+            rows = [build_row(spec.order, spec.devices, self.unit, self.dummies, self.rail,
+                              spec.tied, spec.shared)
+                    for spec in self.row_specs()]
+        except MatchError as err:
+            raise PairError(f"{self.name}: {err}") from None
         check_balance(self, rows)
         return rows
 
@@ -121,11 +139,14 @@ def check_balance(p, rows):
         raise PairError(f"{p.name}: order gives {fingers['A']} fingers to A and "
                         f"{fingers['B']} to B, not {p.fingers} each")
 
-    # Each drain (and each separate source) region by the gates on its two sides
-    seen = environments(rows, p.devices, p.rail)
+    # Each drain (and each separate source, or in a shared row every source) region by
+    # the gates on its two sides
+    seen = environments(rows, p.devices, p.rail, common=p.shared)
     if seen["A"] != seen["B"]:
-        raise PairError(f"{p.name}: the pattern cannot be balanced, because A's drain or "
-                        f"source diffusions see {dict(seen['A'])} and B's see {dict(seen['B'])}")
+        shared = " sharing diffusion" if p.shared else ""
+        raise PairError(f"{p.name}: the pattern{shared} cannot be balanced, because A's drain "
+                        f"or source diffusions see {dict(seen['A'])} and B's see "
+                        f"{dict(seen['B'])}")
 
     # Centroids in gate pitches and rows
     if p.pattern == "centroid":
@@ -160,8 +181,8 @@ class PairLayout(RowsLayout):
             active = [k for k, g in enumerate(second.gates) if g.device == device]
             k = min(active, key=lambda j: min(j, len(second.gates) - 1 - j))
             drain_x[device] = second.gate_x[k] + p.l // 2
-            slot = 1 + DEVICES.index(device)
-            self._link(drain_x[device], first.slots[slot], second.slots[slot])
+            net = f"D{device}"
+            self._link(drain_x[device], self.slot(first, net), self.slot(second, net))
 
         # Gates outside the rows, A on the left and B as its mirror image: a Metal2
         # arm from beside each bar's first contact passes over the rail column

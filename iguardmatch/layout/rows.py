@@ -49,12 +49,14 @@ class Device:
     gate: str
     drain: str
     source: str
+    length: int = 0     # gate length, or 0 for the length of the row
 
 
 @dataclass(frozen=True)
 class Gate:
     device: str         # letter of its device, or "" for a dummy
     end: bool = False   # an end dummy rather than one between units
+    length: int = 0     # gate length, or 0 for the length of the row
 
 
 @dataclass(frozen=True)
@@ -67,11 +69,15 @@ class Row:
 class RowSpec:
     order: str          # units left to right, one letter each
     devices: dict       # letter -> Device
-    slots: tuple        # nets of the four buses, bottom up
+    slots: tuple        # nets of the buses, bottom up
     tied: bool = False  # end dummies sit on the net of their unit, not on the rail
+    shared: bool = False    # units share diffusion, with dummies only at the row ends
+    heights: tuple = ()     # bus heights, bottom up; default: shields outside two buses
+    links: tuple = ()       # gate nets that a caller joins to their bus, not by the drain strips
+    mirrored: tuple = ()    # (left, right) gate nets sharing a level, each bar on its own half
 
 
-def build_row(order, devices, unit, dummies, rail, tied=False):
+def build_row(order, devices, unit, dummies, rail, tied=False, shared=False):
     """One row: each unit between two dummies, so that no diffusion is shared
     by two units. A shared source would carry two fingers' current where an
     end one carries one, and the device at the ends would gain on its partner.
@@ -79,7 +85,26 @@ def build_row(order, devices, unit, dummies, rail, tied=False):
     A tied row puts the diffusion beyond each end dummy on the net of the unit
     next to it. An end dummy between a signal source and the rail leaks, and
     at ff and 125 C that leak is a fraction of a percent of a weakly inverted
-    unit's current, added to the device at the ends only."""
+    unit's current, added to the device at the ends only.
+
+    A shared row puts the units side by side on one diffusion, each turned so
+    that it meets its neighbour on a common net, and has dummies only at its ends."""
+    if shared:
+        gates, regions = shared_row(order, devices, unit)
+    else:
+        gates, regions = split_row(order, devices, unit)
+
+    # End dummies with the rail beyond them
+    ends = [Gate("", end=True, length=gates[0].length)] * dummies
+    last = [Gate("", end=True, length=gates[-1].length)] * dummies
+    gates = ends + gates + last
+    left, right = (regions[0], regions[-1]) if tied else (rail, rail)
+    regions = [left] * dummies + regions + [right] * dummies
+    return Row(tuple(gates), tuple(regions))
+
+
+def split_row(order, devices, unit):
+    """Gates and diffusion nets of units parted by dummies."""
     gates, regions = [], []
     count = len(order)
     for n, letter in enumerate(order):
@@ -91,18 +116,39 @@ def build_row(order, devices, unit, dummies, rail, tied=False):
         else:
             nets = [drain, source] if turned else [source, drain]
         if regions:
-            gates.append(Gate(""))
+            gates.append(Gate("", length=devices[letter].length))
         regions.append(nets[0])
         for net in nets[1:]:
-            gates.append(Gate(letter))
+            gates.append(Gate(letter, length=devices[letter].length))
             regions.append(net)
+    return gates, regions
 
-    # End dummies with the rail beyond them
-    ends = [Gate("", end=True)] * dummies
-    gates = ends + gates + ends
-    left, right = (regions[0], regions[-1]) if tied else (rail, rail)
-    regions = [left] * dummies + regions + [right] * dummies
-    return Row(tuple(gates), tuple(regions))
+
+def shared_row(order, devices, unit):
+    """Gates and diffusion nets of units that share diffusion with their neighbours.
+    The first unit is tried with its source and then with its drain on the left."""
+    turns = []
+    for first in (0, 1):
+        regions = []
+        for letter in order:
+            d = devices[letter]
+            ways = [[d.source, d.drain, d.source]] if unit == 2 else [[d.source, d.drain],
+                                                                       [d.drain, d.source]]
+            if not regions:
+                regions = list(ways[first % len(ways)])
+                continue
+            nets = next((way for way in ways if way[0] == regions[-1]), None)
+            if nets is None:
+                turns.append((regions[-1], letter))
+                break
+            regions += nets[1:]
+        else:
+            gates = [Gate(letter, length=devices[letter].length)
+                     for letter in order for _ in range(unit)]
+            return gates, regions
+    net, letter = turns[0]
+    raise MatchError(f"units cannot share diffusion in the order {order}, because a unit of "
+                     f"{letter} has no diffusion on {net}, the net of the unit before it")
 
 
 def spread(count, total):
@@ -122,22 +168,27 @@ def neighbour(gate, letter, beyond, rail):
     return "own" if gate.device == letter else "other"
 
 
-def environments(rows, devices, rail):
+def environments(rows, devices, rail, common=False):
     """Each device's drain and own source regions by the gates on their two sides.
-    A region beyond an end dummy, next to no active gate, is left out."""
+    A region beyond an end dummy, next to no active gate, is left out. With common,
+    a source of several devices counts too, for each device beside it: in a shared
+    row a source between two units carries both units' current."""
     seen = {letter: Counter() for letter in devices}
     shared = Counter(d.source for d in devices.values())
     for row in rows:
         for j, net in enumerate(row.regions):
             for letter, d in devices.items():
+                left = row.gates[j - 1] if j else None
+                right = row.gates[j] if j < len(row.gates) else None
+                beside = any(g and g.device == letter for g in (left, right))
                 if net == d.drain:
                     role = "D"
                 elif net == d.source and shared[net] == 1:
                     role = "S"
+                elif net == d.source and common and beside:
+                    role = "S"
                 else:
                     continue
-                left = row.gates[j - 1] if j else None
-                right = row.gates[j] if j < len(row.gates) else None
                 if not any(g and g.device for g in (left, right)):
                     continue
                 beyond = (row.regions[j - 1] if j else None,
@@ -182,16 +233,26 @@ def dummy_devices(rows, rail, model, w, l):
 
 
 def gate_levels(spec):
-    """Contact level of each gate net of a row; the rail takes the next one."""
+    """Contact level of each gate net of a row; the rail takes the next one.
+    A mirrored pair of nets shares the level of the first of the two."""
+    images = dict(spec.mirrored)
+    images.update((right, left) for left, right in spec.mirrored)
     levels = {}
     for device in spec.devices.values():
-        levels.setdefault(device.gate, len(levels))
+        if device.gate not in levels:
+            image = images.get(device.gate)
+            levels[device.gate] = levels.get(image, len(set(levels.values())))
     return levels
+
+
+def level_count(spec):
+    """Gate levels of a row, which is also the rail's level."""
+    return len(set(gate_levels(spec).values()))
 
 
 def row_bottom(spec):
     """Lower edge of a row's rail bar, from the diffusion's lower edge."""
-    return level_contact(len(gate_levels(spec))) - rule("M1.c1")
+    return level_contact(level_count(spec)) - rule("M1.c1")
 
 
 def check_row_plan(p, gates):
@@ -211,6 +272,26 @@ def check_row_plan(p, gates):
     for name, value, what in checks:
         if value < rule(name):
             raise RuleError(name, f"{p.name}: {what} is {value} nm, below {rule(name)} nm")
+
+
+def check_lengths(p, lengths):
+    """Check the poly of neighbouring fingers of different gate lengths."""
+    space = 2 * rule("Cnt.f") + rule("Cnt.a")
+    for left, right in sorted(set(zip(lengths, lengths[1:]))):
+        if left == right:
+            continue
+        left_pad = poly_span(0, left, snap((left - rule("Cnt.a")) // 2))
+        right_x = left + space
+        right_pad = poly_span(right_x, right, snap((right - rule("Cnt.a")) // 2))
+        checks = [
+            (right_x - left_pad[1], "poly contact pad to a passing finger"),
+            (right_pad[0] - left, "passing finger to a poly contact pad"),
+            (right_pad[0] - left_pad[1], "poly contact pads of neighbouring fingers"),
+        ]
+        for value, what in checks:
+            if value < rule("Gat.b"):
+                raise RuleError("Gat.b", f"{p.name}: {what} of {left} and {right} nm gates "
+                                f"is {value} nm, below {rule('Gat.b')} nm")
 
 
 @dataclass
@@ -263,14 +344,19 @@ class RowsLayout:
         gates = len(row.gates)
         plan = SimpleNamespace(name=p.name, l=p.l, gates=gates)
         check_row_plan(p, gates)
+        for length in sorted({g.length for g in row.gates} - {0, p.l}):
+            check_row_plan(SimpleNamespace(name=p.name, l=length), gates)
+        check_lengths(p, [g.length or p.l for g in row.gates])
         cnt_a, cnt_c, cnt_f = rule("Cnt.a"), rule("Cnt.c"), rule("Cnt.f")
         end, pitch, width, pc_offset = row_plan(plan)
         w, l = p.w, p.l
         diff, dcont = ("ndiff", "ndc") if p.kind == "n" else ("pdiff", "pdc")
+        lengths = [g.length or l for g in row.gates]
+        width += sum(lengths) - gates * l
 
         # Gate nets in the order of their devices, then the rail
         levels = gate_levels(spec)
-        rail_level = len(levels)
+        rail_level = level_count(spec)
         lowest = rail_level - 1
 
         # Place gates and diffusion contacts
@@ -282,6 +368,13 @@ class RowsLayout:
             nw_c = rule("NW.c")
             c.add("nwell", -nw_c, dy - nw_c, width + nw_c, dy + w + nw_c)
 
+        # Shift the gates that follow a gate of another length
+        if len(set(lengths)) > 1:
+            gate_x = [end + sum(lengths[:k]) + k * (pitch - l) for k in range(gates)]
+            centres = [cnt_c + cnt_a // 2] + [x + length + cnt_f + cnt_a // 2
+                                              for x, length in zip(gate_x, lengths)]
+        offsets = [snap((length - cnt_a) // 2) for length in lengths]
+
         # Diffusion and its contacts
         c.add(diff, 0, dy, width, dy + w)
         for x in centres:
@@ -289,9 +382,10 @@ class RowsLayout:
 
         # Gate fingers down to the contact level of their net. Every active finger
         # carries one poly pad over all gate levels, so the fingers of every device
-        # are alike and only the contact differs.
+        # are alike and only the contact differs. Inside the loop l and pc_offset are
+        # the gate's own, so that a row of several gate lengths draws each to size.
         contacts = {level: [] for level in range(rail_level + 1)}
-        for x, gate in zip(gate_x, row.gates):
+        for x, gate, l, pc_offset in zip(gate_x, row.gates, lengths, offsets):
             if gate.device:
                 level = levels[spec.devices[gate.device].gate]
                 reach = (lowest, 0)
@@ -306,34 +400,54 @@ class RowsLayout:
             c.add("pc", x + pc_offset, dy + pc_low, x + pc_offset + cnt_a, dy + pc_low + cnt_a)
             contacts[level].append((x + pc_offset, pc_low))
 
-        # Metal1 bars over the contacts of each level
+        # Metal1 bars over the contacts of each level. A level shared by a mirrored
+        # pair of nets has one bar on each half, the right one the left one's image.
         half = STRIP_WIDTH // 2
         bars = {}
-        gate_nets = list(levels) + [p.rail]
+        nets = {level: net for net, level in levels.items()}
+        pairs = {levels[left]: (left, right) for left, right in spec.mirrored}
+        active = [x + offset for x, g, offset in zip(gate_x, row.gates, offsets) if g.device]
+        margin = rule("M1.c1") // 2 // GRID * GRID
         for level, places in contacts.items():
             pc_low = places[0][1]
             low, high = pc_low - rule("M1.c1"), pc_low + cnt_a + rule("M1.c1")
-            # Span every active finger, so each drain strip ends over the same bar
-            active = [x for x, g in zip(gate_x, row.gates) if g.device]
-            x0 = min(active) + pc_offset - rule("M1.c1")
-            x1 = max(active) + pc_offset + cnt_a + rule("M1.c1")
+
+            # Span every active finger of the bar's half, or of the row, so each drain
+            # strip ends over the same bar
             if level == rail_level:
-                x0, x1 = centres[0] - half, centres[-1] + half
-            x0, x1 = area_span(x0, x1, high - low)
-            c.add("m1", x0, dy + low, x1, dy + high)
-            bars[level] = (x0, dy + low, x1, dy + high)
-            net = gate_nets[level]
-            if level < rail_level and net not in spec.slots and self._label(net):
-                first = min(x for x, _ in places)
-                c.label(net, "m1", first - rule("M1.c1") // 2 // GRID * GRID,
-                        dy + snap((low + high) // 2))
+                spans = [(p.rail, active)]
+            elif level in pairs:
+                left, right = pairs[level]
+                spans = [(left, [x for x in active if x < width // 2]),
+                         (right, [x for x in active if x > width // 2])]
+            else:
+                spans = [(nets[level], active)]
+            drawn = []
+            for n, (net, own) in enumerate(spans):
+                x0 = min(own) - rule("M1.c1")
+                x1 = max(own) + cnt_a + rule("M1.c1")
+                if level == rail_level:
+                    x0, x1 = centres[0] - half, centres[-1] + half
+                x0, x1 = area_span(x0, x1, high - low)
+                c.add("m1", x0, dy + low, x1, dy + high)
+                drawn += [x0, x1]
+                if level == rail_level or net in spec.slots or not self._label(net):
+                    continue
+
+                # Label the left net at its first contact and the right one at its image
+                xs = [x for x, _ in places if min(own) <= x <= max(own)]
+                x = min(xs) - margin if n == 0 else max(xs) + cnt_a + margin
+                c.label(net, "m1", x, dy + snap((low + high) // 2))
+            bars[level] = (min(drawn), dy + low, max(drawn), dy + high)
         rail_low = bars[rail_level][1] - dy
         if spec.tied and dy == 0:
             self.rail_columns += [(x - half, x + half, rail_low) for x in (centres[0], centres[-1])]
 
         # Buses above the row
-        heights = [p.shield, BUS_HEIGHT, BUS_HEIGHT, p.shield]
-        slot_low = [w + rule("Gat.c") + 20 + sum(heights[:s]) + s * BUS_GAP for s in range(4)]
+        heights = list(spec.heights) or [p.shield, BUS_HEIGHT, BUS_HEIGHT, p.shield]
+        slot_low = [w + rule("Gat.c") + 20 + sum(heights[:s]) + s * BUS_GAP
+                    for s in range(len(heights))]
+        bus_top = slot_low[-1] + heights[-1]
         for low, height in zip(slot_low, heights):
             c.add("m2", 0, dy + low, width, dy + low + height)
 
@@ -351,7 +465,7 @@ class RowsLayout:
                     self.rail_columns.append((x0, x1, dy + rail_low))
                 continue
             bottom = dy + strip_low
-            if net in levels:
+            if net in levels and net not in spec.links:
                 if levels[net] != 0:
                     raise MatchError(f"{p.name}: a diode-connected device must have its "
                                      f"gate on the first level, not {net}")
@@ -361,6 +475,9 @@ class RowsLayout:
                 if slot_net == net:
                     v0 = low + snap((height - via) // 2)
                     c.add("via1", x - via // 2, dy + v0, x + via // 2, dy + v0 + via)
+            # Carry the strip on past a fourth bus to the top of the stack
+            if len(heights) > 4:
+                c.add("m1", x0, dy + slot_low[3], x1, dy + bus_top)
 
         # Label each bus at the middle of the row, where the tail current of a
         # bench enters, so that no unit sits nearer the source port than its partner.
@@ -378,7 +495,7 @@ class RowsLayout:
 
         slots = [(dy + low, height, net) for low, height, net in zip(slot_low, heights, spec.slots)]
         return RowPlace(width, gate_x, centres, row.regions, row.gates, bars, slots,
-                        dy + strip_high, dy + rail_low, dy + slot_low[3] + heights[3])
+                        dy + strip_high, dy + rail_low, dy + bus_top)
 
     def _carry_rail(self, first, second):
         """Carry the first row's rail columns up to the second row's rail bar."""

@@ -1,3 +1,3 @@
-* Pair stand-in, DB of the centroid pair and DA of the interdigitated pair loaded
-.param extra_a_cc=0 extra_b_cc=0.5f extra_a_id=0.2f extra_b_id=0
+* Pair stand-in, DB of the centroid pair, DA of the interdigitated pair and DA of the dense pair loaded
+.param extra_a_cc=0 extra_b_cc=0.5f extra_a_id=0.2f extra_b_id=0 extra_a_dn=0.3f extra_b_dn=0
 .include pair_standin_cells.sp

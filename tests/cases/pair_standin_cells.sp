@@ -16,3 +16,10 @@ bb DB S i = isat * exp((v(GB) - v(S)) / nvt)
 ca DA VSS {cdrain + extra_a_id}
 cb DB VSS {cdrain + extra_b_id}
 .ends igm_pair_interdigitated
+
+.subckt igm_pair_dense GA GB DA DB S VSS
+ba DA S i = isat * exp((v(GA) - v(S)) / nvt)
+bb DB S i = isat * exp((v(GB) - v(S)) / nvt)
+ca DA VSS {cdrain + extra_a_dn}
+cb DB VSS {cdrain + extra_b_dn}
+.ends igm_pair_dense

@@ -9,8 +9,9 @@ batch mode, writes the GDS.
 
 This release holds the primitive library: the MOS finger array, the
 substrate and n-well guard rings, the differential pair (interdigitated, or
-common centroid in one or two rows) and the current mirror (1:N, with an
-optional cascode row). The user guide's page Primitives describes every
+common centroid in one or two rows), the current mirror (1:N, with an
+optional cascode row), dense rows whose units share diffusion under low
+shields, and a row of several mirrored groups. The user guide's page Primitives describes every
 generator and its parameters. The comparator's schematic is drawn, with
 either input stage (the split-tail stage or the plain NMOS pair), and its
 offset and delay benches run under signoff on that schematic at every corner.
@@ -73,6 +74,8 @@ built.
 | igm_ring_substrate_wide | substrate ring | a 0.6 um band around 4 fingers of 4 um by 0.5 um |
 | igm_pair_centroid_large | pair | sg13_lv_nmos, 8 fingers of 4 um by 0.5 um a device, two dummies at each end |
 | igm_mirror_p | mirror | sg13_lv_pmos cascode mirror, 1:4, reference of 2 fingers of 1 um by 0.5 um |
+| igm_pair_dense | pair | sg13_lv_nmos, 2 fingers of 1 um by 0.5 um a device, two rows A B over B A, units sharing diffusion, low shields |
+| igm_row_latch | row of groups | sg13_lv_nmos latch pair (0.6 um by 0.13 um) and reset pair (1.2 um by 0.2 um) in one mirrored row, C C A B D D |
 
 The parameters of each cell are in `designs/primitives.toml`, and the user
 guide's page Primitives describes every key. Every port is labelled on metal in the

@@ -112,6 +112,8 @@ images.
 | source | `common` (default) or `separate` |
 | order | units left to right as a string of A and B, rows split by `/` (optional) |
 | shield_um | height of the two source shields (default 2.0) |
+| shared | `true` for units that share diffusion (default `false`, see Dense rows) |
+| low_shields | `true` for source shields of bus height beside each drain bus (default `false`) |
 | width_um, pitch_um | band width and contact pitch of the ring, as for a ring |
 
 | Port | Layer | Net |
@@ -245,6 +247,233 @@ their own net. The generator accepts it, because neither side is the rail,
 but at hot corners that dummy leaks between S and the reference's drain. Use
 an even finger count for a mirror that must hold its ratio at 125 C.
 
+## Dense rows
+
+The comparator must fit 600 um2 with its guard ring, so the double-tail stage
+is drawn with two options that the pair generator leaves off by default, and
+with a generator that puts several matched groups into one row. Every default
+drawing stays as it was. tests/test_digest.py draws the fourteen cells that
+existed before these options and compares a sha256 of each GDS (the merged
+polygons and texts of every layer, as klayout.db reads them) with the record
+in tests/cases/cell_digests.txt. If you change a default drawing on purpose,
+rewrite the record with `python3 tests/celldigest.py`.
+
+### Shared diffusion
+
+With `shared = true` the units of a row stand side by side on one diffusion
+and the row has dummies only at its ends. Each unit is turned so that it meets
+its neighbour on a common net, and an order whose neighbours have no net in
+common is refused. The sources between units now carry the current of both
+units, so the balance check counts every source region beside a device, the
+common source too, by the gates on its two sides. A pattern whose devices then
+see different neighbours is refused with the cell's name and both sides'
+counts. This is why a one-row common centroid of one-finger units cannot be
+dense. In A B B A the drains of A lie beside the end dummies and the drain of
+B lies between its own gates, so you must draw such a pair in two rows.
+
+| Pair | Shared rows | Outcome |
+|---|---|---|
+| 2 fingers a device, centroid, 1 row | A B B A | refused: A's drains see the end dummies |
+| 2 fingers a device, centroid, 2 rows | A B over B A | drawn |
+| 4 fingers a device, centroid, 1 row | A A B B B B A A | refused: a source of B lies between two units of B, those of A beside the end dummies |
+| 4 fingers a device, centroid, 2 rows | A A B B over B B A A | drawn |
+| 1 finger a device, interdigitated | A B | drawn |
+
+### Low shields
+
+With `low_shields = true` the source shields are as tall as the drain buses,
+0.3 um, and one more shield runs between the drain buses. The stack above each
+row is S, DA, S, DB, S, so each drain bus has the source on both sides. Low
+shields need a common source. Alternating the bus order between the rows was
+tried on the dense pair and was worse, because the links between the rows then
+differ in length: the drains differed by 184 aF with five buses and by 66 aF
+with four, against 5 aF for the stack above.
+
+### igm_pair_dense
+
+igm_pair_dense is the first stage of the double-tail latch (XMI1 and XMI2 of
+the comparator) at the size of point B3: 2 fingers of 1 um by 0.5 um a device.
+It is drawn in two rows, A B over B A, with shared diffusion and low shields,
+and its ports are those of igm_pair_centroid.
+
+    [[cell]]
+    name = "igm_pair_dense"
+    generator = "pair"
+    kind = "n"
+    w_um = 1.0
+    l_um = 0.5
+    fingers = 2
+    pattern = "centroid"
+    rows = 2
+    shared = true
+    low_shields = true
+
+The areas below are the bounding boxes of the GDS that Magic writes, with the
+ring, read by klayout.db (tests/test_dense.py holds them).
+
+| Cell | Width (um) | Height (um) | Area (um2) |
+|---|---|---|---|
+| igm_pair_dense | 6.59 | 12.16 | 80.13 |
+| the same devices with the defaults (one row, A B B A) | | | 94.55 |
+
+The pair bench drives igm_pair_dense as its third pair and prints
+offset_dense_uv. The row pair_offset_dense holds it within 100 uV at every
+corner, and the sign-off run gives -3 to -57 uV (see Matching for each
+corner).
+
+On the same extraction `python -m iguardmatch.balance` gives 4553.31 aF on DA
+and 4548.47 aF on DB, a difference of 4.85 aF.
+
+The table below sets the dense pair beside the same devices drawn with the
+defaults, as a common centroid (A B B A) and interdigitated (A B A B). All
+three were drawn into one scratch configuration under the names of the pair
+bench's cells, run with `signoff sim CONFIG pair` (extracted with resistance
+and capacitance) and read with `python3 -m iguardmatch.balance` on the tt
+extraction. The balance target at the double-tail stage's first-stage nodes
+is 40 aF (about 0.2 mV).
+
+| Drawing at 2 fingers of 1 um by 0.5 um | Offset over the seven corners (uV) | DA - DB (aF) | Area (um2) |
+|---|---|---|---|
+| dense, A B over B A | -3 to -57 | 4.85 | 80.13 |
+| defaults, common centroid A B B A | -1 to -5 | -0.41 | 94.55 |
+| defaults, interdigitated A B A B | -5 to -9 | -0.44 | |
+
+The dense pair buys 15% of area with about ten times the offset of the
+default drawing, still within the 100 uV row. Note that the sum hides a
+split: DA has 63 aF more to S and 61 aF less to VSS than DB. DA's bus lies
+next to its own row and DB's next to the ring or the upper row. The offset at
+the hot corners is about three times that at tt. Swapping the gate levels of
+the upper row made it worse (13.67 aF, 141 uV at ss_hot), so the levels are
+the same in both rows.
+
+### Row of groups
+
+The `row` generator draws several matched groups in one row with one pair of
+end dummies, one bus stack and one ring. Each group is two devices, a left one
+and its mirror image on the right, and the whole row is a mirror image about
+its middle: every unit faces its partner, and every diffusion faces the net
+that its partner's diffusion carries. By default the groups are nested, the
+first group innermost. A row that is no mirror image is refused with the
+cell's name and the first gate or diffusion that faces the wrong one, and so
+is a group whose two devices see different neighbours.
+
+Each group has its own gate length, and every finger of the row has the same
+width. A row of several lengths was chosen over two rows in one ring because
+the groups then share the end dummies, the buses and the mirror axis, and no
+link between rows adds wiring to one side. The row engine places each gate at
+its own length, keeps the contact pitch between gates of two lengths and
+checks the poly spacings of every such pair of neighbours. An end dummy takes
+the length of the unit beside it.
+
+Under the row, the gate net of each left device shares a gate level with the
+gate net of its partner. The left net's bar spans the active gates of the left
+half only, and its partner's bar is the mirror image on the right half, so the
+two nets of a pair see the same neighbours. The levels follow the left
+devices, outermost group first, and the first level lies nearest the row. A
+gate net that has gates on both halves, or that is its own mirror image, keeps
+a level of its own with a bar across the row. Above the row the buses form a
+mirror image about the middle one: the first group's source outside, the
+drains of the left half, the last group's source in the middle and the drains
+of the right half. A drain that is also a gate of the row, as in a
+cross-coupled pair, is joined from its gate bar to its bus by a Metal3 link
+over the outermost active gate on the half of that bar. Both links run from
+below the lowest linked bar to the top of the stack, so they cross the same
+shapes. A source on the rail between active gates rises to the rail bus,
+because it cannot pass the gate bars, and the rail columns at the ends rise to
+that bus as well.
+
+| Key | Meaning |
+|---|---|
+| generator | `row` |
+| kind | `n` or `p` |
+| w_um | finger width of every group |
+| group | a list of tables, innermost first, each with the keys below |
+| group.name | name of the group, used in refusals and in the geometry test |
+| group.l_um | gate length of the group |
+| group.fingers | fingers of each device (default 1) |
+| group.left, group.right | `{ device = LETTER, d = NET, g = NET, s = NET }` |
+| order | units left to right (optional; default: the groups nested) |
+| shared, low_shields, shield_um, dummies | as for the pair |
+| width_um, pitch_um | band width and contact pitch of the ring, as for a ring |
+
+### igm_row_latch
+
+igm_row_latch holds the latch of the double-tail stage at the sizes of point
+B3. The cross-coupled NMOS pair (A and B, 0.6 um by 0.13 um) is the inner
+group and the reset pair (C and D, 1.2 um by 0.2 um, drawn as two fingers of
+0.6 um) the outer one. The row is C C A B D D on shared diffusion, with low
+shields. Its buses are S, OUTN, VSS, OUTP, S. The gate level nearest the row
+carries DIN on the left half and DIP on the right, and the level below it
+carries OUTP on the left and OUTN on the right. The link of OUTP lies over the
+outermost gate of C and that of OUTN over the outermost gate of D.
+templates/comparator.spice.j2 puts the sources of the NMOS latch pair on VSS.
+The cell brings them out as S, which the comparator ties to VSS.
+
+| Port | Layer | Net |
+|---|---|---|
+| OUTN, OUTP | Metal2 | drains of A and C, and of B and D, and the gates of B and A |
+| DIN, DIP | Metal1 | gate bars of the reset devices |
+| S | Metal2 | sources of the latch pair |
+| VSS | Metal1 | ring, the sources of the reset devices and the body |
+
+    .subckt igm_row_latch OUTN OUTP DIN DIP S VSS
+    XA OUTN OUTP S VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+    XB OUTP OUTN S VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+    XC OUTN DIN VSS VSS sg13_lv_nmos w=0.6u l=0.2u ng=1 m=2
+    XD OUTP DIP VSS VSS sg13_lv_nmos w=0.6u l=0.2u ng=1 m=2
+    XMD1 OUTN VSS VSS VSS sg13_lv_nmos w=0.6u l=0.2u ng=1 m=1
+    XMD2 OUTP VSS VSS VSS sg13_lv_nmos w=0.6u l=0.2u ng=1 m=1
+    .ends igm_row_latch
+
+The cell measures 6.46 um by 6.32 um (40.83 um2) with its ring. The same
+devices drawn with the defaults, the latch pair as an interdigitated pair of
+one finger a device and the reset pair as a common-centroid pair of two
+fingers, take 41.36 um2 and 65.84 um2, each in its own ring, or 107.20 um2
+together. These areas are bounding boxes of the GDS that Magic writes, read by
+klayout.db. The figures below come from a Magic extraction with resistance and capacitance, read by
+the balance tool. You can repeat them with these commands:
+
+    signoff extract signoff/primitives.toml igm_row_latch
+    python3 -m iguardmatch.balance build/extracted/igm_row_latch.spice igm_row_latch OUTN OUTP
+    python3 -m iguardmatch.balance build/extracted/igm_row_latch.spice igm_row_latch DIN DIP
+
+| Nets | First net (aF) | Second net (aF) | Difference (aF) |
+|---|---|---|---|
+| OUTN, OUTP | 4632.16 | 4634.14 | -1.98 |
+| DIN, DIP | 828.25 | 828.25 | -0.002 |
+
+With one level for each gate net, in the order DIN, OUTP, OUTN, DIP, every
+net of a pair sat at another level and saw other neighbours. DIN and DIP then
+carried 1605.55 aF and 1994.48 aF, a difference of -388.93 aF, and OUTN and
+OUTP differed by -4.20 aF. At the first-stage nodes 0.2 fF of imbalance is
+about 1 mV of offset.
+
+### Geometry test of the dense cells
+
+igm_pair_dense is checked as a common centroid, like the other pairs. For
+igm_row_latch the design names its groups, and the centroid of all gates of
+each group must lie within one grid of the centroid of the dummies, which is
+the middle of the row. The end-dummy check, the ring check and the declared
+devices apply to both cells as to every other. tests/test_row.py also checks
+three copies of the drawn GDS that must fail.
+
+| Case | Outcome |
+|---|---|
+| igm_row_latch with its left end dummy removed | fails: the first gate of the row is on DIN, and the devices differ from the declared ones |
+| igm_row_latch with the latch pair moved 50 nm right | fails: the centroid of group latch lies 50.0 nm from that of the dummies |
+| igm_pair_dense with an end dummy of the lower row removed | fails: the last gate of that row is on GB |
+
+### Faults of the dense cells
+
+These patches are in tests/faults/. Each was applied with `patch -p1` to a
+copy of the project, which `make layout` then built.
+
+| Patch | Patch does | Must fail | Seen on the copy |
+|---|---|---|---|
+| resize_pair_dense | gates of A in igm_pair_dense 3% longer in the layout only | lvs of igm_pair_dense | `signoff extract`: XMA is L=0.5 in the schematic and L=0.515 in the layout |
+| resize_row_latch | gate of A in igm_row_latch 3% longer in the layout only | lvs of igm_row_latch | `signoff extract`: XA is L=0.13 in the schematic and L=0.135 in the layout |
+| drain_metal_dense | the drain strip of A in the upper row of igm_pair_dense 2 um longer | row pair_offset_dense | `signoff sim`: 3263 uV at tt and 4137 uV at ss_hot |
+
 ## Sign-off cells
 
 | Cell | Generator | Contents |
@@ -263,6 +492,8 @@ an even finger count for a mirror that must hold its ratio at 125 C.
 | igm_ring_substrate_wide | substrate ring | a 0.6 um band at a 0.5 um contact pitch around 4 fingers of 4 um by 0.5 um |
 | igm_pair_centroid_large | pair | sg13_lv_nmos, 8 fingers of 4 um by 0.5 um a device, units A B B A A B B A, two dummies at each end |
 | igm_mirror_p | mirror | sg13_lv_pmos cascode mirror, 1:4, reference of 2 fingers of 1 um by 0.5 um, units O O R O O |
+| igm_pair_dense | pair | sg13_lv_nmos, 2 fingers of 1 um by 0.5 um a device, rows A B over B A on shared diffusion, low shields |
+| igm_row_latch | row | sg13_lv_nmos latch pair (0.6 um by 0.13 um) and reset pair (2 fingers of 0.6 um by 0.2 um) in one row |
 
 The two pairs of the specification stand for the preamplifier's input pair,
 and the two NMOS mirrors for its bias and tail. The other pair cells put the
@@ -305,7 +536,7 @@ error_pct at ff_cold from -0.00092% to -0.00135%.
 The specification holds the offset that each pair's extracted layout causes,
 with no mismatch, to within ±100 uV at all seven corners. The pair bench
 (templates/pair.sp.j2, rendered to build/benches/pair.sp by `make benches`)
-drives both pairs from an ideal 40 uA tail and holds their drains at VDD
+drives each pair from an ideal 40 uA tail and holds its drains at VDD
 through ideal switches for the first half of a clock period. It then opens
 the switches, and the drains discharge through the pair into their own
 extracted capacitance. Thirteen bisection steps over ±8.192 mV find the
@@ -314,24 +545,24 @@ moment, to 2 uV. A positive offset means that device A needs more drive. A
 bisection that ends at an edge of its range prints no figure, so the row
 fails.
 
-The figures below come from `signoff run signoff/primitives.toml` on
-2026-12-20, read from build/signoff/primitives/spec/values.csv. Each pair is
-extracted by Magic with resistance and capacitance.
+The figures below come from `signoff run signoff/primitives.toml` at the
+commit that adds igm_pair_dense, read from build/signoff/primitives/spec/values.csv.
+Each pair is extracted by Magic with resistance and capacitance.
 
-| Corner | igm_pair_centroid (uV) | igm_pair_interdigitated (uV) |
-|---|---|---|
-| tt | 3 | 5 |
-| ss_cold | 3 | 7 |
-| ss_hot | 1 | 3 |
-| ff_cold | 3 | 5 |
-| ff_hot | 1 | 3 |
-| sf | 3 | 5 |
-| fs | 3 | 5 |
+| Corner | igm_pair_centroid (uV) | igm_pair_interdigitated (uV) | igm_pair_dense (uV) |
+|---|---|---|---|
+| tt | 3 | 5 | -19 |
+| ss_cold | 3 | 7 | -5 |
+| ss_hot | 1 | 3 | -57 |
+| ff_cold | 3 | 5 | -3 |
+| ff_hot | 1 | 5 | -53 |
+| sf | 3 | 5 | -21 |
+| fs | 3 | 5 | -19 |
 
 The bisection resolves 2 uV, and a pair that is exactly balanced reads +1 uV.
 In the same run the fault that adds 2 um of Metal1 to one drain of
-igm_pair_centroid gave 1083 to 1729 uV, so the bench sees such an error more
-than ten times over.
+igm_pair_centroid gave 1083 to 1729 uV, and the same fault on igm_pair_dense
+2755 to 4137 uV, so the bench sees such an error more than ten times over.
 
 You can read the capacitance balance of the drains from an extracted netlist
 with
