@@ -545,8 +545,8 @@ moment, to 2 uV. A positive offset means that device A needs more drive. A
 bisection that ends at an edge of its range prints no figure, so the row
 fails.
 
-The figures below come from `signoff run signoff/primitives.toml` at the
-commit that adds igm_pair_dense, read from build/signoff/primitives/spec/values.csv.
+The figures below come from `signoff run signoff/primitives.toml` at commit
+cf2decc, read from build/signoff/primitives/spec/values.csv.
 Each pair is extracted by Magic with resistance and capacitance.
 
 | Corner | igm_pair_centroid (uV) | igm_pair_interdigitated (uV) | igm_pair_dense (uV) |
