@@ -360,6 +360,12 @@ def test_width_between_swept_ones_is_linear_in_log_width(two_widths):
     assert two_widths.at_density(0.5, 1.2, 2.25e-6, w_um=2.0)["vgs"] == pytest.approx(1.2, abs=1e-9)
 
 
+@pytest.mark.parametrize("w_um, held", [(0.15, 1.0), (1.0, 1.0), (2.5, 2.5), (4.0, 4.0), (6.0, 4.0)])
+def test_a_finger_outside_the_axis_is_held_at_its_nearest_width(two_widths, w_um, held):
+    print(f"W = {w_um} um on the axis {two_widths.widths} is read at {two_widths.held_width(w_um)} um")
+    assert two_widths.held_width(w_um) == held
+
+
 @pytest.mark.parametrize("w_um", [0.5, 0.999, 8.001, 16.0, float("nan")])
 @pytest.mark.parametrize("lookup", [
     lambda table, w_um: table.point(0.13, 0.6, 0.6, w_um=w_um),

@@ -161,6 +161,9 @@ class Flat:
     widths = devicedata.WIDTHS_UM
     path = "flat"
 
+    def held_width(self, w_um):
+        return min(max(w_um, self.widths[0]), self.widths[-1])
+
     def point(self, l_um, vds, vgs, w_um=1.0):
         return {"id_per_um": 1e-4 * vgs, "gm_id": 10.0, "gds_per_um": 1e-6, "cg_per_um": 1e-15,
                 "cd_per_um": 0.5e-15, "cgd_per_um": 0.2e-15, "cdg_per_um": 0.3e-15}

@@ -154,16 +154,9 @@ def settling_constant(start, crossing, fraction):
 
 
 # Operating points from the tables
-def finger_width(table, w_um):
-    """The width at which one finger of w_um is read from table, um"""
-    # Hold a finger outside the swept widths at the nearest one. The width axis starts at
-    # 1 um, so every narrower finger is read at 1 um.
-    return min(max(w_um, table.widths[0]), table.widths[-1])
-
-
 def diode_point(table, l, density, w_um=1.0, iterations=DIODE_ITERATIONS):
     """Point of a diode-connected device (vds = vgs) at a current density, one finger of w_um"""
-    width = finger_width(table, w_um)
+    width = table.held_width(w_um)
     vds = 0.6
     for _ in range(iterations):
         point = table.at_density(l, vds, density, w_um=width)
@@ -177,7 +170,7 @@ def diode_point(table, l, density, w_um=1.0, iterations=DIODE_ITERATIONS):
 def metastable_point(table_n, table_p, wn, wp, l, vdd, bisections=BISECTIONS):
     """Input voltage at which the NMOS and PMOS of an inverter carry the same current"""
     low, high = 0.1 + 1e-6, vdd - 0.1 - 1e-6
-    finger_n, finger_p = finger_width(table_n, wn), finger_width(table_p, wp)
+    finger_n, finger_p = table_n.held_width(wn), table_p.held_width(wp)
 
     def nmos(vm):
         return table_n.point(l, vm, vm, w_um=finger_n)
@@ -200,7 +193,7 @@ def metastable_point(table_n, table_p, wn, wp, l, vdd, bisections=BISECTIONS):
 # Predictions at the points
 def pair_bias(tables, point):
     table = tables(point.device)
-    return table.at_density(point.l, point.vds, point.density, w_um=finger_width(table, point.w))
+    return table.at_density(point.l, point.vds, point.density, w_um=table.held_width(point.w))
 
 
 def predict_pair_offset(tables, point, mismatch):

@@ -242,6 +242,12 @@ class Table:
         swept = ", ".join(f"{length:g}" for length in self.lengths)
         self._refuse(f"L = {l_um:g} um was not swept (lengths {swept} um)")
 
+    def held_width(self, w_um):
+        """The width at which a finger of w_um is read, um"""
+        # Hold a finger outside the swept widths at the nearest one. The width axis starts at
+        # 1 um, so every narrower finger is read at 1 um.
+        return min(max(w_um, self.widths[0]), self.widths[-1])
+
     def _width(self, w_um):
         """The swept widths around w_um, each with its weight."""
         for width in self.widths:

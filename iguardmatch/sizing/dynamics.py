@@ -55,7 +55,7 @@ def microns(size):
 
 def finger(table, size):
     """Width of one finger of a design size as the tables are read at it, um"""
-    return crosscheck.finger_width(table, size.finger / 1000)
+    return table.held_width(size.finger / 1000)
 
 
 # Formulas

@@ -163,7 +163,7 @@ class Devices:
         return found
 
     def _at_length(self, table, key, length, vds, vgs):
-        width = crosscheck.finger_width(table, self.size(key).finger / 1000)
+        width = table.held_width(self.size(key).finger / 1000)
         lengths = table.lengths
         exact = [swept for swept in lengths if abs(swept - length) <= devicedata.GRID_TOLERANCE]
         if exact:

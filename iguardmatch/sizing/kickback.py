@@ -171,7 +171,7 @@ def device_data(tables, device, l_um=None):
     """
     table = tables(device.model)
     length = device.l_um if l_um is None else l_um
-    width = min(max(device.finger_um, table.widths[0]), table.widths[-1])
+    width = table.held_width(device.finger_um)
     key = (str(table.path), device.model, round(length, 6), round(width, 6))
     if key not in _DEVICES:
         _DEVICES[key] = Device(table, length, width)
