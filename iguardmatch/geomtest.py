@@ -383,7 +383,8 @@ def centroid_mode(value):
         return "gate"
     if isinstance(value, dict) and value:
         return "groups"
-    raise ValueError(f"unknown centroid mode {value!r}; known: False, True, 'all', 'gate' or a dict of groups")
+    raise ValueError(f"unknown centroid mode {value!r}; known: False, True, 'all', 'gate' "
+                     "or a dict of groups")
 
 
 def group_name(kind, gate):

@@ -342,7 +342,7 @@ def test_unknown_centroid_mode_fails(draw):
         report = geomtest.check(gds, centroid=mode)
         print(geomtest.summary(report))
         assert report.failures == [f"unknown centroid mode {mode!r}; known: False, True, "
-                                   "'all', 'gate'"]
+                                   "'all', 'gate' or a dict of groups"]
 
 
 def test_cli_selects_the_centroid_mode(draw, capsys):
