@@ -16,7 +16,7 @@ def array(**changes):
 
 @pytest.mark.parametrize("field, good, bad, rule", [
     ("l", 130, 125, "Gat.a"),
-    ("w", 300, 295, "Cnt.c"),
+    ("w", 150, 145, "Act.a"),
 ])
 def test_sizes_at_and_past_each_rule(field, good, bad, rule):
     array(**{field: good})
@@ -30,6 +30,42 @@ def test_width_below_activ_rule():
     with pytest.raises(RuleError) as err:
         array(w=145)
     assert err.value.rule == "Act.a"
+
+
+def test_generators_without_pads_refuse_a_narrow_finger():
+    fingers.check_contacts("igm_t", 300)
+    with pytest.raises(RuleError) as err:
+        fingers.check_contacts("igm_t", 295)
+    assert err.value.rule == "Cnt.c"
+
+
+@pytest.mark.parametrize("w", [150, 295])
+def test_narrow_finger_has_contact_pads(w):
+    print(f"drawing four fingers of {w} nm")
+    cell = ArrayLayout(array(w=w, l=500)).cell
+    diffs = [r for r in cell.rects if r.layer == "ndiff"]
+    pads = [r for r in diffs if r.height == 300]
+    contacts = [r for r in cell.rects if r.layer == "ndc"]
+    polys = [r for r in cell.rects if r.layer == "poly" and r.width == 500 and r.y1 > w]
+
+    # One pad a contact, each holding its contact with Cnt.c all round
+    assert len(pads) == len(contacts) == 7
+    for pad, cut in zip(sorted(pads, key=lambda r: r.x0), sorted(contacts, key=lambda r: r.x0)):
+        assert cut.x0 - pad.x0 == cut.y0 - pad.y0 == pad.x1 - cut.x1 == pad.y1 - cut.y1 == 70
+
+    # Every pad keeps Gat.d from every gate, so the pitch is l + 2 * (70 + 70) + 160
+    gaps = [max(g.x0 - pad.x1, pad.x0 - g.x1) for pad in pads for g in polys]
+    assert min(gaps) == 70
+    xs = sorted(g.x0 for g in polys)
+    assert {b - a for a, b in zip(xs, xs[1:])} == {500 + 2 * 140 + 160}
+
+
+def test_wide_finger_keeps_its_pitch():
+    cell = ArrayLayout(array(w=300, l=500)).cell
+    assert all(r.height == 300 for r in cell.rects if r.layer == "ndiff")
+    assert len([r for r in cell.rects if r.layer == "ndiff"]) == 1
+    xs = sorted(r.x0 for r in cell.rects if r.layer == "poly" and r.width == 500 and r.y1 > 300)
+    assert {b - a for a, b in zip(xs, xs[1:])} == {500 + 2 * 110 + 160}
 
 
 @pytest.mark.parametrize("constant, good, bad, rule", [

@@ -14,10 +14,30 @@ BUS_GAP = 250           # Metal2 space between the buses
 STRIP_WIDTH = rule("V1.a") + 2 * rule("V1.c")
 BAR_GAP = 250           # Metal1 space between the gate bar and the tap row
 
+# Narrowest finger that holds its diffusion contacts
+CONTACT_WIDTH = rule("Cnt.a") + 2 * rule("Cnt.c")
+
+
+def contact_gap(w=None):
+    """Space from a diffusion contact to the gate. A finger narrower than its contacts
+    gets a wider pad of Activ around each contact, and the pad must keep Gat.d from
+    the gate poly, so its contacts move further out."""
+    if w is None or w >= CONTACT_WIDTH:
+        return rule("Cnt.f")
+    return max(rule("Cnt.f"), rule("Cnt.c") + rule("Gat.d"))
+
+
+def check_contacts(name, w):
+    """Refuse a finger too narrow for its contacts, in a generator that has no pads."""
+    if w < CONTACT_WIDTH:
+        raise RuleError("Cnt.c", f"{name}: finger width {w} nm leaves no room for a contact "
+                        f"with its Activ enclosure ({CONTACT_WIDTH} nm needed)")
+
 
 def row_plan(p):
     """End diffusion, gate pitch, row width and poly contact offset of a row."""
-    cnt_a, cnt_c, cnt_f = rule("Cnt.a"), rule("Cnt.c"), rule("Cnt.f")
+    cnt_a, cnt_c = rule("Cnt.a"), rule("Cnt.c")
+    cnt_f = contact_gap(getattr(p, "w", None))
     end = cnt_c + cnt_a + cnt_f
     pitch = p.l + 2 * cnt_f + cnt_a
     width = 2 * end + p.gates * p.l + (p.gates - 1) * (pitch - p.l)
@@ -115,10 +135,6 @@ class FingerArray(MosKind):
         if self.w < rule("Act.a"):
             raise RuleError("Act.a", f"{self.name}: finger width {self.w} nm is below "
                             f"the minimum Activ width of {rule('Act.a')} nm")
-        least = rule("Cnt.a") + 2 * rule("Cnt.c")
-        if self.w < least:
-            raise RuleError("Cnt.c", f"{self.name}: finger width {self.w} nm leaves no room for "
-                            f"a contact with its Activ enclosure ({least} nm needed)")
 
     @property
     def gates(self):
@@ -152,9 +168,11 @@ class ArrayLayout:
     def _draw(self):
         p, c = self.p, self.cell
         check_plan(p)
-        cnt_a, cnt_c, cnt_f = rule("Cnt.a"), rule("Cnt.c"), rule("Cnt.f")
+        cnt_a, cnt_c = rule("Cnt.a"), rule("Cnt.c")
         end, pitch, width, pc_offset = row_plan(p)
         w, l = p.w, p.l
+        cnt_f = contact_gap(w)
+        pad = max(w, CONTACT_WIDTH)
         diff, dcont = ("ndiff", "ndc") if p.kind == "n" else ("pdiff", "pdc")
 
         # Place gates and contacts
@@ -166,12 +184,15 @@ class ArrayLayout:
         # Well around a PMOS row
         if p.kind == "p":
             nw_c = rule("NW.c")
-            c.add("nwell", -nw_c, -nw_c, width + nw_c, w + nw_c)
+            c.add("nwell", -nw_c, -nw_c, width + nw_c, pad + nw_c)
 
-        # Diffusion and its contacts
+        # Diffusion, the pads of a narrow finger and the contacts
         c.add(diff, 0, 0, width, w)
+        half_pad = cnt_a // 2 + cnt_c
         for x in centres:
-            c.add(dcont, x - cnt_a // 2, cnt_c, x + cnt_a // 2, w - cnt_c)
+            if pad > w:
+                c.add(diff, x - half_pad, 0, x + half_pad, pad)
+            c.add(dcont, x - cnt_a // 2, cnt_c, x + cnt_a // 2, pad - cnt_c)
 
         # Gate poly, gate bar and poly contacts
         pc_low = -rule("Gat.c") - rule("Cnt.d") - cnt_a
@@ -217,7 +238,7 @@ class ArrayLayout:
         # Metal1 strips, vias and the dummy ties
         half = STRIP_WIDTH // 2
         strip_low = cnt_c - rule("M1.c1")
-        strip_high = w - cnt_c + rule("M1.c1")
+        strip_high = pad - cnt_c + rule("M1.c1")
         via = rule("V1.a") + 2 * rule("M2.c")
         for j, (x, net) in enumerate(zip(centres, nets)):
             x0, x1 = x - half, x + half

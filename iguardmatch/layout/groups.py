@@ -3,7 +3,7 @@
 from collections import Counter
 from dataclasses import dataclass
 
-from .fingers import BUS_HEIGHT, STRIP_WIDTH, FingerArray, MosKind
+from .fingers import BUS_HEIGHT, STRIP_WIDTH, FingerArray, MosKind, check_contacts
 from .geometry import Rect, check_grid
 from .rows import (SHIELD_HEIGHT, STACK_M1, STACK_M3, VIA1_AREA, VIA2_AREA, Device, MatchError,
                    RowSpec, RowsLayout, build_row, environments, gate_levels, snap, whole)
@@ -66,6 +66,7 @@ class GroupRow(MosKind):
         # Width, lengths and kind against the rules of one finger
         for g in self.groups:
             FingerArray(self.name, self.kind, self.w, g.l, 1, self.dummies)
+        check_contacts(self.name, self.w)
         self.partners()
         self.layout_rows()
 

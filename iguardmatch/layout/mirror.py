@@ -4,7 +4,7 @@ from collections import Counter
 from dataclasses import dataclass
 from functools import cached_property
 
-from .fingers import BUS_HEIGHT, FingerArray, MosKind
+from .fingers import BUS_HEIGHT, FingerArray, MosKind, check_contacts
 from .geometry import check_grid
 from .rows import (PATTERNS, SHIELD_HEIGHT, Device, MatchError, RowSpec, RowsLayout, build_row,
                    centroids, dummy_devices, environments, spread, whole)
@@ -56,6 +56,7 @@ class Mirror(MosKind):
 
         # Width, length and kind against the rules of one finger
         FingerArray(self.name, self.kind, self.w, self.l, 1, self.dummies)
+        check_contacts(self.name, self.w)
 
         self.layout_rows()
 

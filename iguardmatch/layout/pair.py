@@ -3,7 +3,7 @@
 from collections import Counter
 from dataclasses import dataclass
 
-from .fingers import BUS_HEIGHT, STRIP_WIDTH, FingerArray, MosKind
+from .fingers import BUS_HEIGHT, STRIP_WIDTH, FingerArray, MosKind, check_contacts
 from .geometry import check_grid
 from .rows import (PATTERNS, SHIELD_HEIGHT, STACK_M1, STACK_M2, STACK_M3, VIA1_AREA, Device,
                    MatchError, RowSpec, RowsLayout, build_row, centroids, dummy_devices,
@@ -71,6 +71,7 @@ class Pair(MosKind):
 
         # Width, length and kind against the rules of one finger
         FingerArray(self.name, self.kind, self.w, self.l, 1, self.dummies)
+        check_contacts(self.name, self.w)
 
         self.layout_rows()
 

@@ -31,6 +31,12 @@ compared with a run of the comparator's schematic. The user guide's page
 Sizing gives the formulas, the comparisons and the figures of the point that
 the sizing search starts from.
 
+`make` also draws the comparator's rows, unwired, as the floorplan cell
+igm_comparator_floorplan, and measures its bounding box, which is the area
+that the sizing search scores. It fails where the floorplan uses a dense
+drawing that no signed-off cell covers. The page Sizing gives the row plan
+and the figure of the present point.
+
 ## Set-up
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (the folder that holds
@@ -48,6 +54,7 @@ the pending list, which is not a sign-off.
     make crosscheck  # the kit's mismatch coefficients and the four sizing cross-checks
     make comparatorchecks  # the comparator's predictions against ngspice
     make startpoint  # figures of the sizing search's starting point, both input stages
+    make floorplan   # the comparator's rows as the floorplan cell, and its box against the area budget
 
 `make test` is the test command, and `.ci/run` calls it after it installs the
 packages. It prints `signoff/pending` at the end.
@@ -76,6 +83,7 @@ built.
 | igm_mirror_p | mirror | sg13_lv_pmos cascode mirror, 1:4, reference of 2 fingers of 1 um by 0.5 um |
 | igm_pair_dense | pair | sg13_lv_nmos, 2 fingers of 1 um by 0.5 um a device, two rows A B over B A, units sharing diffusion, low shields |
 | igm_row_latch | row of groups | sg13_lv_nmos latch pair (0.6 um by 0.13 um) and reset pair (1.2 um by 0.2 um) in one mirrored row, C C A B D D |
+| igm_fingers_n_narrow | finger array | sg13_lv_nmos, 2 fingers of 0.15 um by 0.5 um, each contact in a pad of Activ |
 
 The parameters of each cell are in `designs/primitives.toml`, and the user
 guide's page Primitives describes every key. Every port is labelled on metal in the

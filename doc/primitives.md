@@ -36,6 +36,13 @@ sources rise on Metal1 strips to two Metal2 buses above the row.
 A cell drawn alone carries a tap row under its gate bar. Its ports are G, D, S
 and the rail (VSS or VDD).
 
+A finger narrower than its contacts (Cnt.a with Cnt.c on both sides, 0.3 um)
+gets a pad of Activ 0.3 um square around each diffusion contact. The pad must
+keep Gat.d (70 nm) from the gate poly, so the contacts of such an array sit
+140 nm from the gate instead of Cnt.f (110 nm). The narrowest finger is Act.a
+(0.15 um). The pair, mirror and row generators have no pads and refuse a
+finger below 0.3 um.
+
 ## Guard rings
 
 A ring is a closed band of tap diffusion under Metal1: p+ tied to VSS around
@@ -494,12 +501,15 @@ copy of the project, which `make layout` then built.
 | igm_mirror_p | mirror | sg13_lv_pmos cascode mirror, 1:4, reference of 2 fingers of 1 um by 0.5 um, units O O R O O |
 | igm_pair_dense | pair | sg13_lv_nmos, 2 fingers of 1 um by 0.5 um a device, rows A B over B A on shared diffusion, low shields |
 | igm_row_latch | row | sg13_lv_nmos latch pair (0.6 um by 0.13 um) and reset pair (2 fingers of 0.6 um by 0.2 um) in one row |
+| igm_fingers_n_narrow | finger array | sg13_lv_nmos, 2 fingers of 0.15 um by 0.5 um with contact pads, a dummy at each end |
 
 The two pairs of the specification stand for the preamplifier's input pair,
 and the two NMOS mirrors for its bias and tail. The other pair cells put the
 two-row layout, and a PMOS pair with its n-well ring and separate sources,
-through DRC, LVS and extraction. The last four cells are a second size of each
-generator. Only the cells of the specification's rows are measured by a
+through DRC, LVS and extraction. igm_fingers_n_wide, igm_ring_substrate_wide,
+igm_pair_centroid_large and igm_mirror_p are a second size of each generator,
+and igm_fingers_n_narrow puts the contact pads of a narrow finger through the
+same checks. Only the cells of the specification's rows are measured by a
 bench.
 
 ### Faults
@@ -514,6 +524,7 @@ it is a deliberate test bug.
 | resize_ring_substrate, resize_ring_nwell | fingers of the enclosed array 3% wider in the layout only | lvs of that cell |
 | remove_substrate_ring | the substrate ring keeps only its Metal1 | geometry test ("holds no closed tap ring") |
 | resize_fingers_n_wide, resize_ring_substrate_wide | the same for the second sizes | lvs of that cell |
+| resize_fingers_n_narrow | fingers of igm_fingers_n_narrow 15 nm (10%) wider in the layout only | lvs of igm_fingers_n_narrow |
 | resize_pair_centroid, resize_pair_interdigitated, resize_pair_centroid_rows, resize_pair_centroid_p, resize_pair_centroid_large | gates of device A 3% longer (to the next grid) in the layout only | lvs of that cell |
 | resize_mirror | gates of the output device 3% longer in the layout only | lvs of igm_mirror |
 | resize_mirror_cascode | gates of the output device under the cascode 3% longer | lvs of igm_mirror_cascode |
