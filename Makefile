@@ -6,9 +6,9 @@ JOBS ?= $(shell nproc)
 DESIGNS := designs/primitives.toml
 CONFIGS := signoff/primitives.toml signoff/comparator.toml
 
-.PHONY: all devicedata crosscheck comparatorchecks startpoint layout netlists comparator benches geomtest unit signoff test pending sidebyside clean
+.PHONY: all devicedata crosscheck comparatorchecks startpoint layout netlists comparator floorplan floorplan-picture benches geomtest unit signoff test pending sidebyside clean
 
-all: devicedata layout comparator benches
+all: devicedata layout comparator floorplan benches
 
 # Sweep the kit's 1.2 V devices at every corner into operating-point tables
 devicedata:
@@ -41,6 +41,17 @@ netlists:
 comparator:
 	$(PYTHON) -m iguardmatch.comparator --design designs/comparator.toml --out build/netlist
 
+# Draw the comparator's rows as the floorplan cell and measure its box against the area
+# budget; fails where a dense drawing has no signed-off point
+floorplan:
+	$(PYTHON) -m iguardmatch.sizing.area --design designs/comparator.toml \
+	  --points $(DESIGNS) --signoff signoff/primitives.toml --build build
+
+# Render doc/floorplan.png from the floorplan's GDS; not part of test
+floorplan-picture: floorplan
+	$(PYTHON) scripts/floorplan_picture.py --gds build/gds/igm_comparator_floorplan.gds \
+	  --png doc/floorplan.png
+
 # Write the testbench decks
 benches:
 	$(PYTHON) -m iguardmatch.benches
@@ -67,7 +78,7 @@ pending:
 # shell's own times builtin gives the CPU time, and it must run outside a subshell.
 test:
 	@set -e; used=0; record=$$(mktemp); \
-	for stage in devicedata layout comparator benches unit geomtest signoff pending; do \
+	for stage in devicedata layout comparator floorplan benches unit geomtest signoff pending; do \
 	  start=$$(date +%s); \
 	  $(MAKE) --no-print-directory PYTHON="$(PYTHON)" $$stage; \
 	  times > $$record; \

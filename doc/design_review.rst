@@ -427,8 +427,9 @@ whole plan.
        low shields, several groups in one mirrored row), and each trade is
        measured by the pair bench and the drain balance on the drawn row.
      - Dense options built. igm_pair_dense is held by pair_offset_dense at
-       seven corners. The area estimate of the search comes with the
-       floorplan cell and sizing part 3.
+       seven corners. The floorplan cell of the present point measures
+       1519.0 um2 (``make floorplan``), so the area row stays open until
+       sizing part 3 shares more rows.
    * - 31
      - A sum of row areas ignores that stacked rows take the width of the
        widest and that the rings add to every side. Rows summing to 389 um2
@@ -437,7 +438,11 @@ whole plan.
      - The area figure is the bounding box of a floorplan cell drawn from
        the row plan, checked against klayout.db's box of its GDS, with a
        budget of 480 um2 until the first routed layout corrects it.
-     - Not built. The floorplan cell and its area tests come next.
+     - Built. ``make floorplan`` draws igm_comparator_floorplan, and its
+       box agrees with klayout.db's box of the GDS to the grid. The area
+       tests cover rows of unequal width in both orders, the budget's edge,
+       a missing row, an unplaced group, a refused group and a garbled
+       point.
    * - 32
      - The density trade was to be measured on the preamplifier's pair,
        whose drains are static. The nodes where 0.2 fF is 1 mV are the
@@ -461,7 +466,11 @@ whole plan.
      - The search builds each candidate's row plan from its own groups, and
        the dense sign-off cells stay at fixed, recorded points.
      - The dense cells are at fixed points in ``designs/primitives.toml``.
-       The rest comes with the search.
+       The row plan is built by rules for both input stages, an unplaced
+       group stops it with its name, a refused group makes the point
+       infeasible, and ``make floorplan`` fails on a dense drawing that no
+       signed-off point covers (fault dense_pair_widened). The search itself
+       comes with sizing part 3.
    * - 34
      - The new code paths came with passing cases only.
      - medium

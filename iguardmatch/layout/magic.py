@@ -102,6 +102,14 @@ def scan_errors(output):
 
 def write_cell(cell: Cell, build: Path, log=print):
     """Write build/tcl, build/mag and build/gds for one cell; returns the GDS path."""
+    gds, count = write_counted(cell, build)
+    if count:
+        log(f"  {cell.name}: Magic's own DRC counts {count} (the kit deck in signoff decides)")
+    return gds
+
+
+def write_counted(cell: Cell, build: Path):
+    """Write the views of one cell; returns the GDS path and Magic's own DRC count."""
     build = Path(build).resolve()
     tcl_dir, mag_dir, gds_dir = build / "tcl", build / "mag", build / "gds"
     for folder in (tcl_dir, mag_dir, gds_dir):
@@ -144,7 +152,12 @@ def write_cell(cell: Cell, build: Path, log=print):
         raise MagicError(f"{cell.name}: " + "; ".join(problems[:5]))
     tmp.rename(gds)
 
-    count = re.search(r"IGM-MAGIC-DRC (\d+)", output)
-    if count and int(count.group(1)):
-        log(f"  {cell.name}: Magic's own DRC counts {count.group(1)} (the kit deck in signoff decides)")
-    return gds
+    return gds, drc_count(cell.name, output)
+
+
+def drc_count(name, output):
+    """Magic's own DRC count from the output of the script."""
+    counts = re.findall(r"^IGM-MAGIC-DRC (\S*)\s*$", output, re.MULTILINE)
+    if len(counts) != 1 or not counts[0].isdigit():
+        raise MagicError(f"{name}: Magic printed no single DRC count ({counts or 'none'})")
+    return int(counts[0])

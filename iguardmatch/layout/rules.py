@@ -21,6 +21,7 @@ RULES = {
     # NWell
     "NW.c": 310,        # min NWell enclosure of P+Activ
     "NW.e": 240,        # min NWell enclosure of an N+Activ well tie
+    "NW.f": 240,        # min NWell space to a substrate tie in P+Activ
 
     # pSD
     "pSD.j": 300,       # min pSD space to an NFET gate

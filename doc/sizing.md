@@ -422,10 +422,158 @@ after full scale at tt and 0.6 V in 245 ps, took 352 ps at ss_cold and 0.9 V
 form. The recovery prediction, whose node capacitance comes from tables of
 unshared fingers, read 1.9 times the simulated residue of that form.
 
+## Floorplan and area
+
+The area that the search scores is the bounding box of a floorplan cell,
+igm_comparator_floorplan, which `make floorplan` draws from
+designs/comparator.toml with the primitive generators. The NMOS rows are
+stacked on the vertical axis inside one substrate ring, and the PMOS rows
+above them inside one n-well ring. Nothing is wired, so the cell is measured
+but not signed off. The budget for this box is 480 um2, to be corrected by
+the routing growth of the first routed layout. The area row itself is 600 um2
+with the ring.
+
+### Row plan
+
+Rules in iguardmatch/layout/floorplan.py place every size group of the design
+in a row and say how it is drawn. The rules cover both input stages.
+
+| Row | Kind | Groups (split-tail stage) | Groups (plain stage) |
+|---|---|---|---|
+| bias | NMOS | split tails (pair), bias diode, replica tail | bias diode and tail (mirror) |
+| preamplifier | NMOS | input pair, replica | input pair |
+| coupling | NMOS | coupling device (centred), keepers (mirrored), gate diode, gate capacitor | none |
+| double_tail | NMOS | double-tail input pair (dense, two rows), first-stage tail | the same |
+| latch | NMOS | cross-coupled NMOS pair and reset devices (row of groups) | the same |
+| pulse | NMOS | equaliser switch (centred), clock inverter, delay, NAND and driver devices | the same |
+| latch_p | PMOS | cross-coupled PMOS pair, precharge pair (mirrored), latch tail | the same |
+| pulse_p | PMOS | equaliser switch (centred), clock inverter, delay, NAND and driver devices | the same |
+| loads | PMOS | diode loads (pair), bleeds (mirrored), PMOS bias diode, gate source | diode loads (pair) |
+
+A matched pair is drawn by the pair generator on the axis, as a common
+centroid where each device has an even number of fingers and interdigitated
+otherwise. A mirrored group is two finger arrays placed as mirror images
+either side of the axis. A row of groups draws every group at the narrowest
+finger width of the row, so each group's width must be a whole number of
+those fingers. The unmatched devices are finger arrays without dummies. They
+are placed last, widest first, each in the row and on the side where the
+block's box grows least, so a device may leave the row that its rule names.
+The report of `make floorplan` lists where each one went.
+
+The plan stops with a name in these cases:
+
+- A size group of the design that no rule places (for example a stage that
+  the search adds) stops the plan with the group's name.
+- A netlist device that no rule names, or a device that a rule names but the
+  netlist lacks, stops the plan with the device's name.
+- A group that a generator refuses is listed with the generator's cause, and
+  the point is then infeasible. It is never drawn smaller.
+
+Fingers narrower than their contacts (the 0.15 um delay device and the
+0.25 um gate diode) are drawn by the finger array with a pad of Activ around
+each contact. The pads keep Gat.d from the gate, so the contacts move 30 nm
+further out. igm_fingers_n_narrow is the sign-off point of that drawing. The
+pair, mirror and row generators still refuse such fingers.
+
+### Dense drawings and their sign-off points
+
+`make` fails where the floorplan uses a dense drawing (shared diffusion, low
+shields or a row of groups) that no signed-off point covers. A signed-off
+point is a dense cell of designs/primitives.toml that the primitives'
+sign-off configuration lists. It covers a drawing of the same generator,
+kind and options whose finger width and every gate length lie within a factor
+of two of its own. At the present point both dense drawings are covered:
+
+| Drawing | Size | Covered by |
+|---|---|---|
+| double-tail input pair, two rows, shared diffusion, low shields | 2 fingers of 1 um by 0.5 um | igm_pair_dense |
+| latch and reset devices in one row of groups | 0.6 um fingers, 0.13 and 0.2 um long | igm_row_latch |
+
+A size change that leaves these classes, or a dense option given to another
+group, needs a new sign-off cell in designs/primitives.toml and
+signoff/primitives.toml before `make` passes again.
+
+### Area function
+
+`iguardmatch.sizing.area.area(design)` returns a verdict for a point: the
+floorplan's width, height and area in um2 with each row's width and height,
+or the groups that a generator refused. A point is infeasible when a group
+is refused or when the box exceeds 480 um2. The box includes the 30 nm of
+pSD that the kit's Magic output draws around the substrate ring.
+`make floorplan` compares it with the box that klayout.db reads from the GDS,
+and fails if a side differs by more than one grid (5 nm).
+
+### The present point
+
+The point is designs/comparator.toml as committed: sketch point B3 with the
+split-tail preamplifier. `make floorplan` drew it (Magic's own DRC count on
+the unwired cell is 0, and the klayout.db box agrees to the grid):
+
+| Row | Width | Height | Gate area |
+|---|---|---|---|
+| bias | 16.17 um | 11.51 um | 22.44 um2 |
+| preamplifier | 10.64 um | 10.91 um | 10.80 um2 |
+| coupling | 10.42 um | 7.03 um | 19.25 um2 |
+| double_tail | 6.49 um | 10.50 um | 2.13 um2 |
+| latch | 4.80 um | 4.66 um | 0.64 um2 |
+| pulse | 18.88 um | 2.53 um | 10.61 um2 |
+| latch_p | 7.91 um | 9.31 um | 1.65 um2 |
+| pulse_p | 8.85 um | 3.53 um | 3.81 um2 |
+| loads | 9.04 um | 8.11 um | 5.44 um2 |
+
+The box is 20.605 um by 73.720 um, or 1519.0 um2, which is 1039.0 um2 (3.2
+times) over the 480 um2 budget and 2.5 times the 600 um2 row. The widest rows
+are pulse (which took the 5-finger, 2 um long bias diode), bias and
+preamplifier. The cell holds 76.8 um2 of gate, so the gates fill only 5% of
+it.
+
+![Floorplan of the present point](floorplan.png)
+
+The picture is written by `make floorplan-picture`
+(scripts/floorplan_picture.py renders the GDS with KLayout's layout view and
+the kit's layer colours).
+
+The height is the problem more than the width. A row of matched devices
+carries its gate levels below the diffusion and its Metal2 buses above it,
+whatever its device width: the latch row is 4.66 um high for 0.6 um fingers.
+The pairs drawn without dense options add a 2 um source shield on each side,
+and the two-row dense pair of the double-tail stage is 10.5 um high for
+2.1 um2 of gate. The width of 16 to 19 um is set by the 2 um long devices of
+the bias branch (the bias diode and the split tails).
+
+These runs show how far the levers reach:
+
+| Run | Box |
+|---|---|
+| `make floorplan` (split-tail stage, as committed) | 1519.0 um2 |
+| `python3 -m iguardmatch.sizing.area --study all` (every pair with low shields, shared diffusion where it balances) | 1209.9 um2 |
+| the plain stage: `sed 's/^input_stage = "split_tail"/input_stage = "plain"/' designs/comparator.toml > build/plain/comparator.toml`, then `python3 -m iguardmatch.sizing.area --design build/plain/comparator.toml --build build/plain` | 626.5 um2 (9.88 by 63.41 um) |
+| the plain stage with `--study all` | 542.0 um2 |
+
+A study run writes no GDS and names the dense drawings that would need a new
+sign-off point. Low shields alone leave the split-tail point 2.5 times over
+the budget. To reach 480 um2 at a width near 16 um, the rows must total about
+24 um of height inside the rings and their gaps, which takes fewer rows as
+well. The search
+of part 3 therefore has these levers, each to be confirmed with
+`make floorplan` and the sign-off cells it asks for:
+
+- Give the groups of a row one finger width, so that more of them share a
+  row of groups and its bars and buses (the split-tail stage's bias, replica
+  and coupling devices, and the clocked devices of each kind).
+- Draw the matched pairs with low shields, and the double-tail pair in one
+  dense row, each with a sign-off point at its size.
+- Shorten the 2 um and 4 um devices of the split-tail stage, or replace the
+  gate capacitor, whose 16 um2 of gate sets a row's width.
+
+The plain stage is within 15% of the budget with dense pairs, but its offset
+and its decisions at ss_cold miss rows (see the starting point above). The
+area row stays in signoff/pending with the figure of `make floorplan`.
+
 ## What is left for part 3
 
 The search over both input stages, the equaliser and the latch stage, scored
-by these predictions and by the floorplan's area, and confirmed on the decks
+by these predictions and by the area function above, and confirmed on the decks
 above. The first levers are the streaming decisions at 0.3 and 0.6 V and at
 ss_cold, the kick at 0.9 V, and the energy, of which the clock inverter and
 the latch's hand-over are the largest parts. The device form of the fingers
