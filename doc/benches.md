@@ -191,7 +191,7 @@ must mend the recovery after full scale and the delay at the slow corners.
 |---|---|---|---|
 | preamp_input_wider | XMP1 15% wider (4.6 um fingers) | offset_systematic | caught, -4.41 to -7.62 mV over the corners |
 | tail_halved | first-stage clocked tail 0.5 um instead of 1.0 um | delay | miss, because the delay item already fails on the clean cell |
-| dense_pair_widened | double-tail input pair in fingers of 2.5 um, beyond the size class of igm_pair_dense | `make floorplan` ("no signed-off point covers") | caught in a copy by hand (`patch -p1`, then `make floorplan`); the signoff run's outcome is in its report |
+| dense_pair_widened | double-tail input pair in fingers of 2.5 um, beyond the size class of igm_pair_dense | `make floorplan` ("no signed-off point covers") | caught: `signoff run signoff/comparator.toml` saw make floorplan fail with that message |
 
 On a patched copy (`signoff sim` of the delay bench) the halved tail raised
 the delay at 0.6 V at fs from 281.2 to 307.4 ps, at ss_hot from 333.9 to
