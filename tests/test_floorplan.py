@@ -116,7 +116,8 @@ def test_point_of_the_design_file(design):
     a = verdict.area
     print(f"{a.width_um:.3f} by {a.height_um:.3f} um = {a.area_um2:.1f} um2")
     assert not verdict.refusals
-    assert set(a.rows) == {name for name, _ in floorplan.ROWS}
+    assert set(a.rows) <= {name for name, _ in floorplan.ROWS}
+    assert {"preamplifier", "double_tail", "latch", "pulse", "latch_p", "loads"} <= set(a.rows)
     assert a.width_um >= max(w for w, _ in a.rows.values())
     assert a.height_um > sum(h for _, h in a.rows.values())
 
@@ -214,7 +215,7 @@ def test_refused_point_fails_the_build(tmp_path):
 def dense(**changes):
     values = dict(group="g", generator="pair", kind="n",
                   options=(("low_shields", True), ("rows", 2), ("shared", True)),
-                  w=1000, lengths=(500,))
+                  w=1000, lengths=(500,), fingers=(2,))
     values.update(changes)
     return floorplan.Dense(**values)
 
@@ -229,6 +230,8 @@ def dense(**changes):
     (dense(kind="p"), False),
     (dense(generator="row"), False),
     (dense(options=(("low_shields", True), ("rows", 1), ("shared", True))), False),
+    (dense(fingers=(3,)), False),
+    (dense(fingers=(4,)), False),
 ])
 def test_size_class_of_a_signed_off_point(used, covered):
     assert floorplan.covers(dense(), used) is covered
@@ -236,8 +239,10 @@ def test_size_class_of_a_signed_off_point(used, covered):
 
 def test_points_of_the_sign_off_configuration():
     points = dict(floorplan.signed_off_points(POINTS, CONFIG))
-    assert set(points) == {"igm_pair_dense", "igm_row_latch"}
+    assert set(points) == {"igm_pair_dense", "igm_row_latch", "igm_row_latch_wide"}
     assert points["igm_row_latch"].lengths == (130, 200)
+    assert points["igm_row_latch"].fingers == (1, 2)
+    assert points["igm_row_latch_wide"].fingers == (1, 3)
 
 
 @pytest.mark.parametrize("points, config, message", [

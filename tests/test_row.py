@@ -272,3 +272,22 @@ def test_dense_pair_end_dummy_removed_fails(draw, tmp_path):
     print(geomtest.summary(report))
     ends = [f for f in report.failures if re.fullmatch(r"row \d+: the \w+ gate, .*", f)]
     assert len(ends) == 1 and "the last gate" in ends[0] and "on net GB" in ends[0]
+
+
+def metal1_gaps(cell):
+    """Horizontal gaps between Metal1 shapes that share some height, in nm."""
+    rects = [r for r in cell.flat_rects() if r.layer == "m1"]
+    gaps = []
+    for a in rects:
+        for b in rects:
+            if a.x1 <= b.x0 and a.y0 < b.y1 and b.y0 < a.y1:
+                gaps.append(b.x0 - a.x1)
+    return gaps
+
+
+@pytest.mark.parametrize("fingers", [2, 3, 4, 5])
+def test_rail_beside_the_outer_gates_keeps_clear_of_the_gate_bars(fingers):
+    print(f"drawing the latch row with {fingers} reset fingers")
+    cell = GroupLayout(make(fingers=(1, fingers))).cell
+    close = [gap for gap in metal1_gaps(cell) if 0 < gap < 180]
+    assert not close, f"Metal1 shapes {sorted(set(close))} nm apart"

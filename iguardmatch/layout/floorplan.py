@@ -139,12 +139,14 @@ class Dense:
     options: tuple      # sorted (option, value)
     w: int              # finger width, nm
     lengths: tuple      # gate lengths, nm
+    fingers: tuple      # fingers of each device, a group at a time
 
     def describe(self):
         options = ", ".join(f"{k} = {str(v).lower()}" for k, v in self.options)
         lengths = "/".join(f"{x / 1000:g}" for x in self.lengths)
-        return (f"{self.group}: {self.generator} ({options}), {self.kind.upper()}MOS fingers of "
-                f"{self.w / 1000:g} um by {lengths} um")
+        fingers = "/".join(str(f) for f in self.fingers)
+        return (f"{self.group}: {self.generator} ({options}), {fingers} {self.kind.upper()}MOS "
+                f"fingers of {self.w / 1000:g} um by {lengths} um")
 
 
 @dataclass
@@ -287,7 +289,8 @@ def group_row_cell(name, kind, members, devices):
         fingers.append(width // finger)
     params = GroupRow(name, kind, finger, tuple(groups), fingers=tuple(fingers), **DENSE_ROW)
     dense = Dense(" and ".join(key for key, _ in members), "row", kind,
-                  tuple(sorted(DENSE_ROW.items())), finger, tuple(g.l for g in groups))
+                  tuple(sorted(DENSE_ROW.items())), finger, tuple(g.l for g in groups),
+                  tuple(fingers))
     return GroupLayout(params).cell, dense
 
 
@@ -329,7 +332,7 @@ def plan(design, study=()):
                     d = members[0]
                     chosen = {"rows": 1, "shared": False, "low_shields": False, **used}
                     dense.append(Dense(key, "pair", kind, tuple(sorted(chosen.items())),
-                                       nm(d.finger_um), (nm(d.l_um),)))
+                                       nm(d.finger_um), (nm(d.l_um),), (d.fingers,)))
                 rows[r.row].items.append(Item(key, "centre", cell, gate(members)))
             elif r.role in ("group", "reference", "output"):
                 groups_of_rows.setdefault((r.row, r.role), []).append((key, r.instances))
@@ -553,21 +556,25 @@ def signed_off_points(designs, config):
                        (("rows", 1), ("shared", False), ("low_shields", False))}
             points.append((entry["name"], Dense(entry["name"], "pair", entry["kind"],
                                                 tuple(sorted(options.items())),
-                                                nm(entry["w_um"]), (nm(entry["l_um"]),))))
+                                                nm(entry["w_um"]), (nm(entry["l_um"]),),
+                                                (entry["fingers"],))))
         elif generator == "row":
             options = {k: entry.get(k, False) for k in ("shared", "low_shields")}
             lengths = tuple(nm(g["l_um"]) for g in entry["group"])
+            fingers = tuple(g.get("fingers", 1) for g in entry["group"])
             points.append((entry["name"], Dense(entry["name"], "row", entry["kind"],
                                                 tuple(sorted(options.items())),
-                                                nm(entry["w_um"]), lengths)))
+                                                nm(entry["w_um"]), lengths, fingers)))
     return points
 
 
 def covers(point: Dense, used: Dense):
-    """A point covers a drawing of the same generator, kind and options whose finger
-    width and every gate length lie within a factor of two of the point's."""
-    if (point.generator, point.kind, point.options) != (used.generator, used.kind,
-                                                          used.options):
+    """A point covers a drawing of the same generator, kind, options and fingers of each
+    group whose finger width and every gate length lie within a factor of two of the
+    point's. The fingers count because their parity decides which diffusion meets the
+    end dummies."""
+    if (point.generator, point.kind, point.options, point.fingers) != (
+            used.generator, used.kind, used.options, used.fingers):
         return False
     if not point.w / 2 <= used.w <= point.w * 2:
         return False

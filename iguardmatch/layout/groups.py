@@ -237,8 +237,9 @@ class GroupLayout(RowsLayout):
 
     def _raise_rail(self, place):
         """Join the rail regions to the rail bus. The row draws every rail region as a
-        column down to the dummies' bar, which suits the ends, but a column between
-        active gates would cross the gate bars, so it is replaced by a strip up to the bus."""
+        column down to the dummies' bar, which suits the ends, but a column beside an
+        active gate would cross or crowd the gate bars, so it is replaced by a strip up
+        to the bus."""
         p, c = self.p, self.cell
         if p.rail not in [net for _, _, net in place.slots]:
             return
@@ -247,12 +248,14 @@ class GroupLayout(RowsLayout):
         y = low + snap((height - VIA1_AREA) // 2) + via
         dy = place.strip_high - p.w + rule("Cnt.c") - rule("M1.c1")
         strip_low = dy + rule("Cnt.c") - rule("M1.c1")
-        active = [x for x, g in zip(place.gate_x, place.gates) if g.device]
+        # The dummies beside the outermost active gates bound the gate bars
+        active = [k for k, g in enumerate(place.gates) if g.device]
+        low, high = place.gate_x[active[0] - 1], place.gate_x[active[-1] + 1]
         for x, net in zip(place.centres, place.regions):
             if net != p.rail:
                 continue
             x0, x1 = x - half, x + half
-            if active[0] < x < active[-1]:
+            if low < x < high:
                 c.rects.remove(Rect("m1", x0, place.bottom, x1, place.strip_high))
                 self.rail_columns.remove((x0, x1, place.bottom))
             c.add("m1", x0, strip_low, x1, place.top)

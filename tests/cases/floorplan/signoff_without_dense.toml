@@ -1,4 +1,4 @@
-# The cell list of the primitives' sign-off configuration without its two dense cells
+# The cell list of the primitives' sign-off configuration without its dense cells
 
 [library]
 cells = ["igm_fingers_n", "igm_fingers_p", "igm_fingers_n_wide", "igm_fingers_n_narrow",
