@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 DESIGNS := designs/primitives.toml
 CONFIGS := signoff/primitives.toml signoff/comparator.toml
 
-.PHONY: all devicedata crosscheck comparatorchecks startpoint layout netlists comparator floorplan floorplan-picture benches geomtest unit signoff test pending sidebyside clean
+.PHONY: all devicedata crosscheck comparatorchecks startpoint layout netlists comparator floorplan floorplan-picture size benches geomtest unit signoff test pending sidebyside clean
 
 all: devicedata layout comparator floorplan benches
 
@@ -46,6 +46,12 @@ comparator:
 floorplan:
 	$(PYTHON) -m iguardmatch.sizing.area --design designs/comparator.toml \
 	  --points $(DESIGNS) --signoff signoff/primitives.toml --build build
+
+# Search for a comparator point, confirm the best candidates on the schematic, write
+# doc/search.csv and the chosen sizes into designs/comparator.toml; not part of test
+size: devicedata
+	$(PYTHON) -m iguardmatch.sizing.search --design designs/comparator.toml \
+	  --tables build/devicedata --out build/search --jobs $(JOBS) --table doc/search.csv --write
 
 # Render doc/floorplan.png from the floorplan's GDS; not part of test
 floorplan-picture: floorplan

@@ -73,7 +73,7 @@ def timed(bench, text, folder):
 def results(tmp_path_factory):
     """Figures and CPU seconds of each run, keyed (bench, threshold, step)"""
     folder = tmp_path_factory.mktemp("bench_step")
-    design = comparator.load(ROOT / "designs" / "comparator.toml")
+    design = comparator.load(ROOT / "tests" / "cases" / "comparator_b3.toml")
     path = folder / f"{CELL}.spice"
     path.write_text(comparator.netlist(design, name=CELL))
     tt = corners.named("tt")

@@ -8,7 +8,7 @@ import pytest
 from iguardmatch import comparator
 from iguardmatch.sizing import corners, runs, startpoint
 
-DESIGN = Path("designs/comparator.toml")
+DESIGN = Path("tests/cases/comparator_b3.toml")
 CASES = Path(__file__).parent / "cases" / "comparator"
 DEVICE = re.compile(r"^(X\w+) (\S+) (\S+) (\S+) (\S+) (\S+) w=")
 
@@ -89,6 +89,14 @@ def test_garbled_design_fails(case, message):
         comparator.load(CASES / case)
     print(f"  {err.value}")
     assert message in str(err.value)
+
+
+def test_the_design_file_renders():
+    design = comparator.load("designs/comparator.toml")
+    text = comparator.netlist(design)
+    print(f"designs/comparator.toml: {design.input_stage} preamplifier")
+    assert ".subckt igm_comparator INP INN CLK IBIAS OUTP OUTN VDD VSS" in text
+    assert {d.name for d in comparator.parse_devices(text)} >= {"XMP1", "XMP2", "XMRS1"}
 
 
 def test_command_writes_the_netlist(tmp_path, capsys):

@@ -29,7 +29,7 @@ def point():
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory):
     """The nominal schematic with one input device wider, per device"""
-    design = comparator.load(ROOT / "designs" / "comparator.toml")
+    design = comparator.load(ROOT / "tests" / "cases" / "comparator_b3.toml")
     text = comparator.netlist(design, name=CELL)
     folder = tmp_path_factory.mktemp("netlists")
     paths = {}

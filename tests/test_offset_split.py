@@ -11,7 +11,7 @@ from iguardmatch.sizing.crosscheck import Comparison
 from iguardmatch.sizing.offset_split import Device, Sensitivity, SplitError, STEP, Unit
 
 CASES = Path(__file__).parent / "cases" / "offset_split"
-DESIGN = Path(comparator.__file__).resolve().parents[1] / "designs" / "comparator.toml"
+DESIGN = Path(comparator.__file__).resolve().parents[1] / "tests" / "cases" / "comparator_b3.toml"
 STORED = CASES / "split_tail_tt_600mV.toml"
 
 # Groups above a fifth of the stored split at tt and 0.6 V, largest first

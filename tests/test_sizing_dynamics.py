@@ -12,7 +12,7 @@ from iguardmatch.sizing.crosscheck import Comparison
 from iguardmatch.sizing.dynamics import DynamicsError
 
 CASES = Path(__file__).parent / "cases" / "dynamics"
-DESIGN = Path(__file__).resolve().parents[1] / "designs" / "comparator.toml"
+DESIGN = Path(__file__).resolve().parents[1] / "tests" / "cases" / "comparator_b3.toml"
 PERIOD = 2e-9
 
 

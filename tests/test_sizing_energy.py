@@ -11,7 +11,7 @@ from iguardmatch.sizing.crosscheck import Comparison
 from iguardmatch.sizing.energy import EnergyError
 
 ROOT = Path(__file__).resolve().parent.parent
-DESIGN = ROOT / "designs" / "comparator.toml"
+DESIGN = ROOT / "tests" / "cases" / "comparator_b3.toml"
 CASES = Path(__file__).resolve().parent / "cases" / "energy"
 NMOS, PMOS = kit.DEVICES
 

@@ -14,7 +14,7 @@ from iguardmatch.sizing.kickback import KickbackError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "kickback"
-DESIGN = ROOT / "designs" / "comparator.toml"
+DESIGN = ROOT / "tests" / "cases" / "comparator_b3.toml"
 
 
 @pytest.fixture(scope="module")

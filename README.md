@@ -19,7 +19,7 @@ Its layout and its energy, kickback and noise benches are not built yet, so
 each of its rows stands in `signoff/pending`. The user guide's page
 "Comparator benches" describes the benches and gives their figures.
 
-The sizing code of the comparator has begun. It reads the kit's mismatch
+The sizing code of the comparator reads the kit's mismatch
 coefficients at run time, sweeps sg13_lv_nmos and sg13_lv_pmos into
 operating-point tables at every corner of the specification, and holds four
 predictions (offset sigma of a pair, ratio sigma of a mirror, regeneration
@@ -27,9 +27,11 @@ time constant of a latch, settling time constant of a diode-loaded node), each
 compared with ngspice at one point. For the comparator it predicts the
 kickback at INN, the offset sigma of each device group, the preamplifier's
 residue after a full-scale input, the delay and the energy per decision, each
-compared with a run of the comparator's schematic. The user guide's page
-Sizing gives the formulas, the comparisons and the figures of the point that
-the sizing search starts from.
+compared with a run of the comparator's schematic. `make size` searches a
+fixed list of candidates of both input stages with these predictions and the
+floorplan's area, confirms the best on the schematic and writes the chosen
+point into designs/comparator.toml. No candidate meets the binding rows
+together, and the user guide's page Sizing says by how much and why.
 
 `make` also draws the comparator's rows, unwired, as the floorplan cell
 igm_comparator_floorplan, and measures its bounding box, which is the area
@@ -55,6 +57,7 @@ the pending list, which is not a sign-off.
     make comparatorchecks  # the comparator's predictions against ngspice
     make startpoint  # figures of the sizing search's starting point, both input stages
     make floorplan   # the comparator's rows as the floorplan cell, and its box against the area budget
+    make size        # the sizing search: candidates, confirmation, the chosen point into designs/comparator.toml
 
 `make test` is the test command, and `.ci/run` calls it after it installs the
 packages. It prints `signoff/pending` at the end.
@@ -84,6 +87,7 @@ built.
 | igm_pair_dense | pair | sg13_lv_nmos, 2 fingers of 1 um by 0.5 um a device, two rows A B over B A, units sharing diffusion, low shields |
 | igm_row_latch | row of groups | sg13_lv_nmos latch pair (0.6 um by 0.13 um) and reset pair (1.2 um by 0.2 um) in one mirrored row, C C A B D D |
 | igm_fingers_n_narrow | finger array | sg13_lv_nmos, 2 fingers of 0.15 um by 0.5 um, each contact in a pad of Activ |
+| igm_row_latch_wide | row of groups | the latch row with a reset pair of 1.8 um in three 0.6 um fingers |
 
 The parameters of each cell are in `designs/primitives.toml`, and the user
 guide's page Primitives describes every key. Every port is labelled on metal in the

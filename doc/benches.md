@@ -101,8 +101,8 @@ inputs wrongly and prints `correct` = 0 and no delay.
 
 ## Time step
 
-`tests/test_bench_step.py` runs both benches on the nominal schematic at tt
-once with the step and options above and once with a 0.5 ps step, at most 1
+`tests/test_bench_step.py` runs both benches on the nominal schematic of
+point B3 at tt once with the step and options above and once with a 0.5 ps step, at most 1
 ps, and reltol=1e-4, abstol=1e-13 and vntol=1e-7. The offset must agree
 within one bisection step (78 uV) and the delay within 2 ps.
 
@@ -113,7 +113,7 @@ within one bisection step (78 uV) and the delay within 2 ps.
 | delay | 0.6 V | no delay (correct = 0) | no delay (correct = 0) |
 
 With at most 10 ps the delay bench gave 263.66 ps, 2.77 ps short of the fine
-run, so it runs at 5 ps. At 0.6 V the cell decides wrongly after full scale
+run, so it runs at 5 ps. At 0.6 V point B3 decides wrongly after full scale
 with either step, and that case stays in the test as an expected failure.
 In these runs the offset bench took 0.13 to 0.20 s of CPU a nanosecond of
 transient on the schematic, the delay bench at its 5 ps step 0.26 to 0.29 s,
@@ -126,8 +126,9 @@ simulation. One transient from a reset, never reset again, steps INP to the
 reported offset plus 0.2, minus 0.2, plus 0.5, minus 0.5, plus 1 and minus
 1 mV, two cycles each, and takes each second decision. Every step above the
 offset must give OUTP and every one below OUTN. `tests/test_offset_check.py`
-runs it on the schematic at tt and 0.6 V, with XMP1 and then XMP2 10% wider
-(4.4 um fingers against 4.0 um). These are test cases, not faults.
+runs it on the schematic of point B3 (tests/cases/comparator_b3.toml) at tt
+and 0.6 V, with XMP1 and then XMP2 10% wider (4.4 um fingers against
+4.0 um). These are test cases, not faults.
 
 | Test case | Offset | +0.2 | -0.2 | +0.5 | -0.5 | +1 | -1 (mV) |
 |---|---|---|---|---|---|---|---|
@@ -140,63 +141,65 @@ expected failure. Probe runs of that case (not kept) put the threshold after
 an OUTP decision 0.20 to 0.25 mV below the bisected offset, and after an
 OUTN decision less than 0.05 mV above it. A constant input 0.2 mV below the
 offset held for 16 cycles never flipped, so this is a memory of the previous
-decision and not a drift. The cell as drawn therefore has about 0.2 mV of
+decision and not a drift. Point B3 therefore has about 0.2 mV of
 hysteresis in streaming operation, which the bench's second-decision offset
 does not show.
 
 ## Figures at seven corners
 
 These figures are from `signoff run signoff/comparator.toml` on the
-schematic at commit 85a626f. The offset figures are from
+schematic of the point that the sizing search chose (the plain stage,
+candidate plain+all of the page Sizing). The offset figures are from
 signoff's `spec/values.csv`. The delays are printed in the run logs of the
 same run, because the delay rows have no value where a decision is wrong.
 A dash is a delay that was not printed because a decision was wrong.
 
 | Corner | Offset 0.3 / 0.6 / 0.9 V (mV) | Confirmed at 0.6 V | Decisions after full scale 0.3 / 0.6 / 0.9 V | Delay 0.3 / 0.6 / 0.9 V (ps) |
 |---|---|---|---|---|
-| tt | +0.039 / +0.039 / +0.039 | 1 | wrong / wrong / right | - / - / 265.5 |
-| ss_cold | +0.039 / +0.039 / +0.039 | 1 | wrong / wrong / right | - / - / 379.8 |
-| ss_hot | +0.039 / +0.039 / +0.039 | 1 | wrong / right / right | - / 333.9 / 332.2 |
-| ff_cold | +0.039 / +0.039 / +0.039 | 1 | wrong / wrong / wrong | - / - / - |
-| ff_hot | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 195.9 / 197.5 / 199.0 |
-| sf | +0.039 / +0.039 / +0.039 | 1 | wrong / wrong / right | - / - / 236.1 |
-| fs | +0.039 / +0.039 / +0.039 | 1 | wrong / right / right | - / 281.2 / 322.9 |
+| tt | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 263.5 / 276.1 / 292.4 |
+| ss_cold | +0.039 / +0.039 / +0.039 | 1 | wrong / right / wrong | - / 384.5 / - |
+| ss_hot | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 344.0 / 365.9 / 384.8 |
+| ff_cold | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 194.7 / 196.9 / 209.9 |
+| ff_hot | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 231.9 / 239.3 / 249.0 |
+| sf | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 231.6 / 243.8 / 260.8 |
+| fs | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 308.5 / 316.5 / 337.9 |
 
 Over 40 mismatch samples (seeds 1 to 40) at tt and 0.6 V the mean offset is
--0.29 mV and the sigma 4.25 mV, and every sample is confirmed. Every wrong
-decision is the -1 mV one after three cycles at 1.2 V, which goes to OUTP.
-At ss_cold and 0.3 V the +1 mV decision after 0 V is left unresolved as
-well. Every nominal offset is +0.039 mV, the middle of the last bisection
-step above 0 mV, after an edge step left undecided at 0 mV.
++0.30 mV and the sigma 6.22 mV, and every sample is confirmed. Every nominal
+offset is +0.039 mV, the middle of the last bisection step above 0 mV, after
+an edge step left undecided at 0 mV.
 
 | Row | Limit | On the schematic |
 |---|---|---|
 | offset_systematic | within +-1 mV | met at every corner |
 | offset_systematic_threshold_range | within +-1 mV | met at every corner |
-| offset_mean | within +-1 mV | -0.29 mV |
-| offset_sigma | at most 5 mV | 4.25 mV |
-| offset_sigma_stretch | at most 3 mV | 4.25 mV, missed |
+| offset_mean | within +-1 mV | +0.30 mV |
+| offset_sigma | at most 5 mV | 6.22 mV, missed |
+| offset_sigma_stretch | at most 3 mV | 6.22 mV, missed |
 | offset_confirmed, offset_confirmed_mismatch | 1 | met |
-| delay | at most 300 ps | missed: 4 corners wrong, ss_hot 333.9 ps |
-| delay_threshold_range | at most 300 ps | missed: 7 of 14 wrong, up to 379.8 ps |
-| decision_after_full_scale | 1 | missed: 11 of 21 wrong |
+| delay | at most 300 ps | missed: 384.5 ps at ss_cold, 365.9 ps at ss_hot, 316.5 ps at fs |
+| delay_threshold_range | at most 300 ps | missed: ss_cold wrong at 0.3 and 0.9 V, up to 384.8 ps |
+| decision_after_full_scale | 1 | missed: 2 of 21 wrong |
 
-Every row stays open until the layout exists, and the missed schematic items
-stand in `signoff/pending` with these figures. The sizing search (part 3)
-must mend the recovery after full scale and the delay at the slow corners.
+Point B3, which the design file held before the search, gave at commit 85a626f
+an offset sigma of 4.25 mV and a mean of -0.29 mV, decided wrongly in 11 of
+21 cases (every time the -1 mV decision after 1.2 V, which went to OUTP), and
+took 333.9 ps at ss_hot. Every row stays open until the layout exists, and the
+missed schematic items stand in `signoff/pending` with the figures above.
 
 ## Faults
 
 | Fault | Patch | Must fail | Outcome |
 |---|---|---|---|
-| preamp_input_wider | XMP1 15% wider (4.6 um fingers) | offset_systematic | caught, -4.41 to -7.62 mV over the corners |
+| preamp_input_wider | XMP1 of either input stage in fingers 15% wider | offset_systematic | caught, -3.01 to -5.43 mV over the corners (B3: -4.41 to -7.62 mV) |
 | tail_halved | first-stage clocked tail 0.5 um instead of 1.0 um | delay | miss, because the delay item already fails on the clean cell |
 | dense_pair_widened | double-tail input pair in fingers of 2.5 um, beyond the size class of igm_pair_dense | `make floorplan` ("no signed-off point covers") | caught: `signoff run signoff/comparator.toml` saw make floorplan fail with that message |
 
-On a patched copy (`signoff sim` of the delay bench) the halved tail raised
-the delay at 0.6 V at fs from 281.2 to 307.4 ps, at ss_hot from 333.9 to
-379.0 ps and at ff_hot from 197.5 to 230.4 ps, and left the same corners
-deciding wrongly. The fault stays listed as a miss in `signoff/pending`.
+On a patched copy of point B3 (`signoff sim` of the delay bench) the halved
+tail raised the delay at 0.6 V at fs from 281.2 to 307.4 ps, at ss_hot from
+333.9 to 379.0 ps and at ff_hot from 197.5 to 230.4 ps, and left the same
+corners deciding wrongly. The clean cell still misses the delay row, so the
+fault stays listed as a miss in `signoff/pending`.
 
 ## Run time
 

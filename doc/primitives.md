@@ -455,6 +455,12 @@ carried 1605.55 aF and 1994.48 aF, a difference of -388.93 aF, and OUTN and
 OUTP differed by -4.20 aF. At the first-stage nodes 0.2 fF of imbalance is
 about 1 mV of offset.
 
+With an odd finger count in the outer group, the diffusion between an end
+dummy and the outermost active gate is on the rail. Its Metal1 column would
+run down past the gate bars, 40 nm from them, so the row draws it as a strip
+up to the rail bus instead, like the rail diffusions between active gates.
+igm_row_latch_wide (three reset fingers) signs this drawing off.
+
 ### Geometry test of the dense cells
 
 igm_pair_dense is checked as a common centroid, like the other pairs. For
@@ -480,6 +486,8 @@ copy of the project, which `make layout` then built.
 | resize_pair_dense | gates of A in igm_pair_dense 3% longer in the layout only | lvs of igm_pair_dense | `signoff extract`: XMA is L=0.5 in the schematic and L=0.515 in the layout |
 | resize_row_latch | gate of A in igm_row_latch 3% longer in the layout only | lvs of igm_row_latch | `signoff extract`: XA is L=0.13 in the schematic and L=0.135 in the layout |
 | drain_metal_dense | the drain strip of A in the upper row of igm_pair_dense 2 um longer | row pair_offset_dense | `signoff sim`: 3263 uV at tt and 4137 uV at ss_hot |
+| resize_row_latch_wide | gate of A in igm_row_latch_wide 3% longer in the layout only | lvs of igm_row_latch_wide | caught in `signoff run signoff/primitives.toml` |
+| rail_column_beside_gate | the rail column between an end dummy and the outermost active gate kept down to the dummies' bar | drc of igm_row_latch_wide | caught in `signoff run signoff/primitives.toml`; tests/test_row.py finds Metal1 shapes 40 nm apart with 3 and 5 reset fingers |
 
 ## Sign-off cells
 
@@ -502,6 +510,7 @@ copy of the project, which `make layout` then built.
 | igm_pair_dense | pair | sg13_lv_nmos, 2 fingers of 1 um by 0.5 um a device, rows A B over B A on shared diffusion, low shields |
 | igm_row_latch | row | sg13_lv_nmos latch pair (0.6 um by 0.13 um) and reset pair (2 fingers of 0.6 um by 0.2 um) in one row |
 | igm_fingers_n_narrow | finger array | sg13_lv_nmos, 2 fingers of 0.15 um by 0.5 um with contact pads, a dummy at each end |
+| igm_row_latch_wide | row | the latch row with a reset pair of 3 fingers of 0.6 um by 0.2 um, as the chosen comparator point draws it |
 
 The two pairs of the specification stand for the preamplifier's input pair,
 and the two NMOS mirrors for its bias and tail. The other pair cells put the

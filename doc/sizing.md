@@ -481,13 +481,19 @@ pair, mirror and row generators still refuse such fingers.
 shields or a row of groups) that no signed-off point covers. A signed-off
 point is a dense cell of designs/primitives.toml that the primitives'
 sign-off configuration lists. It covers a drawing of the same generator,
-kind and options whose finger width and every gate length lie within a factor
-of two of its own. At the present point both dense drawings are covered:
+kind, options and finger count of each group whose finger width and every
+gate length lie within a factor of two of its own. The finger count is part
+of the class because its parity decides which diffusion meets the end
+dummies. A latch row with three reset fingers, first drawn for the chosen
+point, put a rail column 40 nm from the Metal1 gate bars (Magic counted 8
+errors on the floorplan). The row generator now keeps such a column off the
+bars, and igm_row_latch_wide signs that drawing off. At the chosen point both
+dense drawings are covered:
 
 | Drawing | Size | Covered by |
 |---|---|---|
 | double-tail input pair, two rows, shared diffusion, low shields | 2 fingers of 1 um by 0.5 um | igm_pair_dense |
-| latch and reset devices in one row of groups | 0.6 um fingers, 0.13 and 0.2 um long | igm_row_latch |
+| latch and reset devices in one row of groups | 0.6 um fingers, 1 latch and 3 reset fingers a device, 0.13 and 0.2 um long | igm_row_latch_wide |
 
 A size change that leaves these classes, or a dense option given to another
 group, needs a new sign-off cell in designs/primitives.toml and
@@ -503,11 +509,13 @@ pSD that the kit's Magic output draws around the substrate ring.
 `make floorplan` compares it with the box that klayout.db reads from the GDS,
 and fails if a side differs by more than one grid (5 nm).
 
-### The present point
+### Floorplan of point B3 and of the chosen point
 
-The point is designs/comparator.toml as committed: sketch point B3 with the
-split-tail preamplifier. `make floorplan` drew it (Magic's own DRC count on
-the unwired cell is 0, and the klayout.db box agrees to the grid):
+Point B3 (the split-tail stage, which designs/comparator.toml held before the
+search and tests/cases/comparator_b3.toml keeps) was drawn by
+`python3 -m iguardmatch.sizing.area --design tests/cases/comparator_b3.toml --build build/b3`.
+Magic's own DRC count on the unwired cell was 0, and the klayout.db box agreed
+to the grid.
 
 | Row | Width | Height | Gate area |
 |---|---|---|---|
@@ -521,13 +529,32 @@ the unwired cell is 0, and the klayout.db box agrees to the grid):
 | pulse_p | 8.85 um | 3.53 um | 3.81 um2 |
 | loads | 9.04 um | 8.11 um | 5.44 um2 |
 
-The box is 20.605 um by 73.720 um, or 1519.0 um2, which is 1039.0 um2 (3.2
+Its box is 20.605 um by 73.720 um, or 1519.0 um2, which is 1039.0 um2 (3.2
 times) over the 480 um2 budget and 2.5 times the 600 um2 row. The widest rows
 are pulse (which took the 5-finger, 2 um long bias diode), bias and
 preamplifier. The cell holds 76.8 um2 of gate, so the gates fill only 5% of
 it.
 
-![Floorplan of the present point](floorplan.png)
+The point that the search chose (the plain stage, candidate plain+all below)
+is drawn by `make floorplan`. Its Magic DRC count is 0 and its klayout.db box
+agrees to the grid:
+
+| Row | Width | Height | Gate area |
+|---|---|---|---|
+| bias | 7.20 um | 10.47 um | 8.00 um2 |
+| preamplifier | 8.22 um | 8.91 um | 4.00 um2 |
+| double_tail | 6.49 um | 10.50 um | 2.13 um2 |
+| latch | 7.01 um | 4.66 um | 0.92 um2 |
+| pulse | 6.94 um | 2.53 um | 0.63 um2 |
+| latch_p | 6.35 um | 9.31 um | 1.17 um2 |
+| pulse_p | 5.52 um | 3.53 um | 0.75 um2 |
+| loads | 6.25 um | 8.11 um | 1.48 um2 |
+
+The box is 9.880 um by 63.410 um, or 626.5 um2: 146.5 um2 (31%) over the
+budget and 26.5 um2 over the 600 um2 row. The widest rows are preamplifier,
+bias and latch.
+
+![Floorplan of the chosen point](floorplan.png)
 
 The picture is written by `make floorplan-picture`
 (scripts/floorplan_picture.py renders the GDS with KLayout's layout view and
@@ -538,46 +565,223 @@ carries its gate levels below the diffusion and its Metal2 buses above it,
 whatever its device width: the latch row is 4.66 um high for 0.6 um fingers.
 The pairs drawn without dense options add a 2 um source shield on each side,
 and the two-row dense pair of the double-tail stage is 10.5 um high for
-2.1 um2 of gate. The width of 16 to 19 um is set by the 2 um long devices of
-the bias branch (the bias diode and the split tails).
+2.1 um2 of gate. The width of B3, 16 to 19 um, is set by the 2 um long
+devices of the bias branch (the bias diode and the split tails).
 
-These runs show how far the levers reach:
+These runs show how far the drawing levers reach:
 
 | Run | Box |
 |---|---|
-| `make floorplan` (split-tail stage, as committed) | 1519.0 um2 |
-| `python3 -m iguardmatch.sizing.area --study all` (every pair with low shields, shared diffusion where it balances) | 1209.9 um2 |
-| the plain stage: `sed 's/^input_stage = "split_tail"/input_stage = "plain"/' designs/comparator.toml > build/plain/comparator.toml`, then `python3 -m iguardmatch.sizing.area --design build/plain/comparator.toml --build build/plain` | 626.5 um2 (9.88 by 63.41 um) |
-| the plain stage with `--study all` | 542.0 um2 |
+| B3, as above | 1519.0 um2 |
+| B3 with `--study all` (every pair with low shields, shared diffusion where it balances) | 1209.9 um2 |
+| `make floorplan` (the chosen plain point) | 626.5 um2 |
+| `python3 -m iguardmatch.sizing.area --study all` (the chosen point, dense pairs) | 542.0 um2 |
 
 A study run writes no GDS and names the dense drawings that would need a new
-sign-off point. Low shields alone leave the split-tail point 2.5 times over
-the budget. To reach 480 um2 at a width near 16 um, the rows must total about
-24 um of height inside the rings and their gaps, which takes fewer rows as
-well. The search
-of part 3 therefore has these levers, each to be confirmed with
-`make floorplan` and the sign-off cells it asks for:
+sign-off point. To reach 480 um2 at a width near 10 um, the rows must total
+about 43 um of height inside the rings and their gaps, against 58 um now, so
+rows must merge as well:
 
 - Give the groups of a row one finger width, so that more of them share a
-  row of groups and its bars and buses (the split-tail stage's bias, replica
-  and coupling devices, and the clocked devices of each kind).
+  row of groups and its bars and buses (the clocked devices of each kind).
 - Draw the matched pairs with low shields, and the double-tail pair in one
   dense row, each with a sign-off point at its size.
-- Shorten the 2 um and 4 um devices of the split-tail stage, or replace the
-  gate capacitor, whose 16 um2 of gate sets a row's width.
+- For the split-tail stage, shorten the 2 um and 4 um devices or replace the
+  gate capacitor, whose 16 um2 of gate sets a row's width (candidate
+  split_tail+short_tails below drew 1055.7 um2).
 
-The plain stage is within 15% of the budget with dense pairs, but its offset
-and its decisions at ss_cold miss rows (see the starting point above). The
-area row stays in signoff/pending with the figure of `make floorplan`.
+The area row stays in signoff/pending with the figure of `make floorplan`.
 
-## What is left for part 3
+## The search
 
-The search over both input stages, the equaliser and the latch stage, scored
-by these predictions and by the area function above, and confirmed on the decks
-above. The first levers are the streaming decisions at 0.3 and 0.6 V and at
-ss_cold, the kick at 0.9 V, and the energy, of which the clock inverter and
-the latch's hand-over are the largest parts. The device form of the fingers
-must be settled with the rows that the layout draws, because it moves the
-streaming margin. The tables lack the lengths 0.6, 1.5, 2 and 4 um and a
-source-bulk voltage, so the recovery and kickback predictions take one short
-operating-point or bias run of the cell as data.
+`make size` (`python3 -m iguardmatch.sizing.search`) searches a fixed list of
+17 candidates, scores each by the predictions above and by its floorplan, and
+confirms the best on the schematic. It writes every figure into
+doc/search.csv and the chosen sizes into designs/comparator.toml. It is not
+part of `make test`. The run recorded here took 36 minutes on 8 cores.
+
+The candidates are each input stage's starting point (point B3's split-tail
+stage, and the plain stage with B3's clocked stages), each lever alone, and
+two mixes:
+
+| Lever | Change | Aimed at |
+|---|---|---|
+| pulse | equaliser delay device 0.15 um by 1.5 um to 2.0 um long | decisions after full scale |
+| clock | clock inverter 1.5 and 0.75 um to 0.75 and 0.375 um | energy of the clock inverter |
+| latch_tail | latch tail 4.0 um to 2.4 um in two fingers | energy of the hand-over |
+| reset | reset devices 1.2 um to 1.8 um | offset of the latch stage |
+| latch_p | cross-coupled PMOS 0.2 um to 0.26 um long (sketch B1) | offset of the latch stage |
+| short_tails | bias diode, split tails and replica tail 2 um to 1 um long (split-tail stage only) | area |
+| energy | clock and latch_tail | energy |
+| all | pulse, clock, latch_tail and reset | |
+
+Each candidate is scored at these points:
+
+| Budget | Limit | Scored by | Points |
+|---|---|---|---|
+| Offset sigma | 2.4 mV at 0.6 V, 5 mV at 0.3 and 0.9 V | the offset split (every device's slope at the decision and the kit's mismatch) | tt; 0.3 and 0.9 V for the short list only |
+| Decisions after full scale | none wrong | the recovery model (residue after the step from VDD against the settled signal) | tt, ss_cold and ff_hot at 0.3, 0.6 and 0.9 V |
+| Delay after full scale | 240 ps | the delay model with the residue added to the signal | ss_cold at 0.3, 0.6 and 0.9 V |
+| Kickback at INN, INP stepping full scale | 6 mV | the kickback model | ff_hot at 0.3, 0.6 and 0.9 V |
+| Energy with the clock pin | 120 fJ | the energy model, worse input pattern | ff_hot at 0.6 V |
+| Area | 480 um2 | the floorplan cell's box | |
+
+A group that a generator refuses makes a candidate infeasible before any
+simulation. Candidates are ranked by the number of budgets missed, then by
+the sum of log(figure / limit) over the missed ones, where a figure that
+cannot be reached (a delay after a wrong decision) counts as twice its limit.
+The three best get the offset split at 0.3 and 0.9 V, and the two best of
+those are confirmed by schematic runs: 40 samples (seeds 1 to 40) at tt at
+each threshold, the nominal offset at tt, both 1 mV decisions after three
+cycles at the opposite full scale at tt, ss_cold and ff_hot at each threshold
+with the input switched 0.8 ns before CLK rises, the energy at ff_hot and the
+kick at ff_hot at each threshold. The confirmed candidate with the best rank
+is chosen. A rank counts budgets, not margins inside them, so a candidate is
+only as good as its worst misses.
+
+The recovery model holds where the input device is saturated. It refused
+every point at 0.9 V for the split-tail stage and ff_hot at 0.9 V for the
+plain stage (the input device has about 90 mV across it there), so those
+decisions were left to the confirming runs. The predicted figures were:
+
+| Candidate | Offset sigma 0.6 V | Offset sigma 0.3 / 0.9 V, worse | Wrong decisions predicted | Kick | Delay at ss_cold | Energy | Area |
+|---|---|---|---|---|---|---|---|
+| split_tail | 4.508 mV | - | 4 | 15.7 mV | no delay | 189.7 fJ | 1519 um2 |
+| split_tail+pulse | 4.791 mV | - | 2 | 15.49 mV | no delay | 191.6 fJ | 1519 um2 |
+| split_tail+clock | 4.661 mV | - | 4 | 15.7 mV | no delay | 176.2 fJ | 1519 um2 |
+| split_tail+latch_tail | 4.507 mV | - | 4 | 15.7 mV | no delay | 183.6 fJ | 1519 um2 |
+| split_tail+reset | 4.103 mV | - | 4 | 15.53 mV | no delay | 203.7 fJ | 1519 um2 |
+| split_tail+latch_p | 4.415 mV | - | 4 | 15.7 mV | no delay | 191.8 fJ | 1519 um2 |
+| split_tail+short_tails | 4.455 mV | - | 4 | 15.83 mV | no delay | 192.5 fJ | 1056 um2 |
+| split_tail+energy | 4.623 mV | - | 4 | 15.7 mV | no delay | 172.8 fJ | 1519 um2 |
+| split_tail+all | 4.517 mV | - | 2 | 15.35 mV | no delay | 186.7 fJ | 1519 um2 |
+| plain | 5.589 mV | - | 3 | 11.38 mV | no delay | 171.7 fJ | 626.5 um2 |
+| plain+pulse | 5.858 mV | 7.393 mV | 1 | 11.3 mV | no delay | 173.9 fJ | 626.5 um2 |
+| plain+clock | 5.804 mV | - | 3 | 11.38 mV | no delay | 158.3 fJ | 626.5 um2 |
+| plain+latch_tail | 5.646 mV | - | 3 | 11.38 mV | no delay | 165.6 fJ | 626.5 um2 |
+| plain+reset | 5.297 mV | - | 3 | 11.19 mV | no delay | 185.8 fJ | 626.5 um2 |
+| plain+latch_p | 5.477 mV | - | 3 | 11.38 mV | no delay | 173.8 fJ | 626.5 um2 |
+| plain+energy | 5.764 mV | 7.973 mV | 3 | 11.38 mV | no delay | 154.9 fJ | 626.5 um2 |
+| plain+all | 5.567 mV | 6.87 mV | 2 | 11.13 mV | no delay | 168.7 fJ | 626.5 um2 |
+
+Every candidate misses all six budgets that it was scored on. The plain
+stage ranks first because it misses them by less: its floorplan is 626.5
+against 1519 um2, its kick 11 against 15.5 mV, and its energy 155 to 186
+against 173 to 204 fJ, while its offset is 5.3 to 5.9 against 4.1 to 4.8 mV.
+Every candidate decides wrongly at ss_cold, so none has a delay there.
+
+The confirming runs, predicted against simulated:
+
+| Figure | plain+pulse predicted | plain+pulse simulated | plain+all predicted | plain+all simulated |
+|---|---|---|---|---|
+| Offset sigma at 0.6 V | 5.86 mV | 6.59 mV | 5.57 mV | 6.22 mV |
+| Offset sigma at 0.3 / 0.9 V | 7.39 mV, worse | 8.20 / 6.70 mV | 6.87 mV, worse | 7.65 / 6.33 mV |
+| Offset mean at 0.3 / 0.6 / 0.9 V | | +0.46 / +0.24 / +0.23 mV | | +0.55 / +0.30 / +0.30 mV |
+| Nominal offset at 0.6 V | | +0.039 mV | | +0.039 mV |
+| Wrong decisions after full scale | ss_cold at 0.6 V | tt at 0.3 V, ss_cold at every threshold | ss_cold at 0.6 and 0.9 V | tt at 0.3 V, ss_cold at every threshold |
+| Delay after full scale, tt / ff_hot, worst | | 233.1 / 192.4 ps | | 294.8 / 249.4 ps |
+| Kick at ff_hot, worst threshold | 11.30 mV | 10.09 mV (0.3 V) | 11.13 mV | 10.03 mV (0.3 V) |
+| Energy at ff_hot | 173.9 fJ | 168.5 fJ | 168.7 fJ | 162.9 fJ |
+
+The offset split reads 10 to 11% under the samples, and the kick and energy
+models read 3 to 12% over the runs. The recovery model missed tt at 0.3 V and
+ss_cold at 0.3 V, because it takes the input switch at the CLK falling edge,
+0.2 ns earlier than the confirming runs do.
+
+plain+all was chosen and written into designs/comparator.toml. On it,
+`signoff run signoff/comparator.toml` (schematic rows, input switched at the
+CLK falling edge as the delay bench does) gave:
+
+| Row | Limit | Chosen point | B3 |
+|---|---|---|---|
+| offset_systematic | within +-1 mV | +0.039 mV at every corner | +0.039 mV |
+| offset_mean | within +-1 mV | +0.30 mV | -0.29 mV |
+| offset_sigma | at most 5 mV | 6.22 mV, missed | 4.25 mV |
+| decision_after_full_scale | 1 | 2 of 21 wrong (ss_cold at 0.3 and 0.9 V) | 11 of 21 wrong |
+| delay | at most 300 ps | 384.5 ps at ss_cold, 365.9 ps at ss_hot, 316.5 ps at fs | 4 corners wrong, 333.9 ps at ss_hot |
+| delay_threshold_range | at most 300 ps | ss_cold wrong, up to 384.8 ps at ss_hot | 7 of 14 wrong, up to 379.8 ps |
+
+The chosen point against every budget of the architecture's sizing table:
+
+| Budget | Target | Chosen point | Missed by |
+|---|---|---|---|
+| Offset sigma at tt, 0.6 V | 2.4 mV | 6.22 mV | 3.82 mV |
+| Offset sigma at tt, 0.3 and 0.9 V | 5 mV | 7.65 mV at 0.3 V | 2.65 mV |
+| Nominal offset at tt | 0.2 mV | +0.039 mV | met |
+| Decisions after full scale, 0.3 to 0.9 V, tt, ss_cold, ff_hot, input 0.8 ns before CLK | every one right | 4 of 9 points wrong | 4 points |
+| Kickback at INN, full-scale steps at INP, ff_hot | 6 mV | 10.03 mV | 4.03 mV |
+| Delay at ss_cold | 240 ps | no delay, the decisions are wrong; 384.5 ps on the sign-off bench at 0.6 V | 144.5 ps |
+| Energy at ff_hot with the clock pin | 120 fJ | 162.9 fJ | 42.9 fJ |
+| Floorplan area | 480 um2 | 626.5 um2 | 146.5 um2 |
+
+The offset split of the chosen point at tt and 0.6 V was predicted with
+`offset_split.predict_split` and simulated with 20 samples (seeds 1 to 20)
+with mismatch in one group at a time (`offset_split.sample_offsets` with that
+group), in a script run for this report and not kept:
+
+| Group | Predicted | Simulated, 20 samples |
+|---|---|---|
+| Input pair | 3.91 mV | 3.64 mV |
+| Double-tail input pair | 2.86 mV | 2.80 mV |
+| Cross-coupled PMOS | 1.95 mV | 1.73 mV |
+| Reset devices | 1.71 mV | 1.83 mV |
+| Loads | 0.63 mV | 0.56 mV |
+| Cross-coupled NMOS | 0.46 mV | 0.38 mV |
+| Clocked devices | 0.41 mV | 0.19 mV |
+| Tail, bias, equaliser | 0.03 mV or less | 0.04 mV (one bisection step) |
+| All groups | 5.57 mV | 6.22 mV (40 samples) |
+
+The plain stage's input pair (4 um by 0.5 um a device) carries the largest
+share, and the latch stage together (double-tail pair, PMOS pair, reset
+devices) as much again. The groups' simulated sigmas add in quadrature to
+5.28 mV, under the 6.22 mV of the 40 samples with every group. With 20
+samples a group's sigma is known to about 16%, so the split is read as
+shares rather than as a sum.
+
+## Out of reach with this architecture
+
+No candidate meets the five binding rows and the area budget together, and
+no candidate is within the 150 fJ energy row. The report of each row that
+stays out of reach:
+
+- **Energy.** Four attempts aimed at it (clock, latch_tail, energy, all) gave
+  at best 154.9 fJ predicted (plain+energy) and 162.9 fJ simulated
+  (plain+all), against the 150 fJ row and the 120 fJ target. The energy model
+  splits B3's 189.7 fJ at ff_hot into the latch 66.4 fJ, the static current
+  43.5 fJ, the first stage 29.9 fJ, the clock inverter 21.4 fJ, the equaliser
+  pulse 19.6 fJ and the clock pin 9.0 fJ; the plain stage takes 25.6 fJ of
+  static energy instead of 43.5 fJ. The latch's share is the hand-over, in
+  which the latch tail turns on at the clock edge while the reset devices
+  still hold the outputs low. A weaker tail saved only 6 fJ in the prediction
+  (split_tail+latch_tail). The 120 fJ target needs most of that term gone,
+  which takes a latch whose tail waits for the first stage, a change of
+  topology.
+- **Kickback.** No lever of the list changed the input pair, and none moved
+  the kick by more than 0.5 mV: 15.3 to 15.8 mV predicted for the split-tail
+  stage at 0.9 V and 11.1 to 11.4 mV for the plain stage, 10.03 mV simulated
+  for the chosen point against the 10 mV row and the 6 mV target. These are
+  not three attempts at the kickback row. The sketches' law (kick in
+  proportion to the input pair's gate area, pair offset falling with its
+  square root) says that halving the plain pair to reach about 6 mV raises
+  its share of the offset by 1.4 times, with the offset already 6.2 mV.
+- **Offset.** Three attempts (reset, latch_p, all) gave at best 4.10 mV
+  predicted for the split-tail stage and 5.30 mV for the plain stage. The
+  split-tail stage meets the 5 mV row (B3 4.25 mV simulated) but not the
+  2.4 mV target. The chosen plain point misses the row with 6.22 mV.
+- **Decisions after full scale at ss_cold and the delay there.** Two attempts
+  (pulse, all) cut the predicted wrong decisions from 4 to 2 (split-tail) and
+  from 3 to 1 (plain), but every confirmed candidate decides wrongly at
+  ss_cold when the input switches 0.8 ns before CLK rises, so no delay at
+  ss_cold exists to hold against 240 ps. The sign-off bench, which switches
+  the input at the CLK falling edge, gives 384.5 ps at ss_cold and 0.6 V.
+- **Area.** Three attempts (short_tails, the plain stage, dense pairs as a
+  study) reached 1055.7, 626.5 and 542.0 um2 against the 480 um2 budget. The
+  floorplan section above gives the levers that are left.
+
+The architecture's risk table foresaw this outcome. Within the energy row,
+neither input stage meets the kickback and offset rows together with the
+clocked stages of B3, and the energy row itself is missed by the latch's
+hand-over. The review must change the architecture: a latch stage without
+the hand-over's ratio fight (energy, delay at ss_cold), and an input stage
+whose kick does not grow with its gate area (kickback and offset together).
+
