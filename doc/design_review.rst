@@ -346,8 +346,10 @@ measured the preamplifier alone.
      - Partly built. The schematic holds both input stages, and the user
        guide's page Sizing gives each stage's starting figures: offset sigma
        4.25 mV (split-tail) and 6.31 mV (plain) at tt and 0.6 V from 40
-       samples. The search of sizing part 3, then the ``offset_sigma`` and
-       ``kickback`` rows, will cover the rest.
+       samples. The search of sizing part 3 scored 17 candidates of both
+       stages; none reached the 2.4 mV target (best predicted 4.10 mV,
+       split-tail), and the chosen plain point gives 6.22 mV. The page
+       Sizing records the attempts.
    * - 21
      - A complementary input pair looked like a cure for the kick of finding
        16, on the premise that an NMOS and a PMOS pair kick with opposite
@@ -427,9 +429,9 @@ whole plan.
        low shields, several groups in one mirrored row), and each trade is
        measured by the pair bench and the drain balance on the drawn row.
      - Dense options built. igm_pair_dense is held by pair_offset_dense at
-       seven corners. The floorplan cell of the present point measures
-       1519.0 um2 (``make floorplan``), so the area row stays open until
-       sizing part 3 shares more rows.
+       seven corners. The floorplan cell of point B3 measured 1519.0 um2 and
+       that of the point the search chose 626.5 um2 (``make floorplan``), so
+       the area row stays open until rows are shared further.
    * - 31
      - A sum of row areas ignores that stacked rows take the width of the
        widest and that the rings add to every side. Rows summing to 389 um2
@@ -469,8 +471,10 @@ whole plan.
        The row plan is built by rules for both input stages, an unplaced
        group stops it with its name, a refused group makes the point
        infeasible, and ``make floorplan`` fails on a dense drawing that no
-       signed-off point covers (fault dense_pair_widened). The search itself
-       comes with sizing part 3.
+       signed-off point covers (fault dense_pair_widened). The search of
+       sizing part 3 scores every candidate by this floorplan, and
+       igm_row_latch_wide was added when the chosen point's reset devices
+       took three fingers.
    * - 34
      - The new code paths came with passing cases only.
      - medium
