@@ -258,14 +258,14 @@ def operating_figures(name):
 
 
 def test_the_operating_point_log_reads(design):
-    found = offset_split.read_operating(operating_figures("operating.log"), offset_split.instances(design))
+    found = offset_split.read_operating(operating_figures("operating.txt"), offset_split.instances(design))
     assert found["XMXP1"].gm_id == pytest.approx(4.368, rel=1e-3)
     assert found["XMSP"].gm_id is None
 
 
 @pytest.mark.parametrize("name, message", [
-    ("operating_garbled.log", "printed no gm_xmxp1"),
-    ("operating_short.log", "printed no ids_xmrs2"),
+    ("operating_garbled.txt", "printed no gm_xmxp1"),
+    ("operating_short.txt", "printed no ids_xmrs2"),
 ])
 def test_a_garbled_or_short_operating_point_log_stops(design, name, message):
     with pytest.raises(SplitError, match=message):
@@ -278,7 +278,7 @@ def test_a_garbled_or_short_operating_point_log_stops(design, name, message):
     ({"decision_ps": -5.0}, "did not fall half way"),
 ])
 def test_an_operating_point_without_meaning_stops(design, change, message):
-    figures = dict(operating_figures("operating.log"), **change)
+    figures = dict(operating_figures("operating.txt"), **change)
     with pytest.raises(SplitError, match=message):
         offset_split.read_operating(figures, offset_split.instances(design))
 

@@ -28,12 +28,12 @@ def recorded_bias(name, corner_name, vcm):
 
 @pytest.fixture(scope="module")
 def tt_bias():
-    return recorded_bias("bias_tt_600mV.log", "tt", 0.6)
+    return recorded_bias("bias_tt_600mV.txt", "tt", 0.6)
 
 
 @pytest.fixture(scope="module")
 def ss_cold_bias():
-    return recorded_bias("bias_ss_cold_900mV.log", "ss_cold", 0.9)
+    return recorded_bias("bias_ss_cold_900mV.txt", "ss_cold", 0.9)
 
 
 @pytest.fixture(scope="module")
@@ -151,14 +151,14 @@ def test_a_garbled_table_stops_the_prediction(design, tt_bias):
 
 
 def test_a_bias_run_without_a_figure_is_refused():
-    figures = spicerun.figures((CASES / "bias_tt_600mV.log").read_text())
+    figures = spicerun.figures((CASES / "bias_tt_600mV.txt").read_text())
     del figures["stage_gate_level"]
     with pytest.raises(DynamicsError, match="printed no stage_gate_level"):
         dynamics.Bias.from_figures(figures, corners.named("tt"), 0.6, PERIOD)
 
 
 def test_a_garbled_bias_figure_is_refused():
-    text = (CASES / "bias_tt_600mV.log").read_text().replace("fall_kick = 0.151454", "fall_kick = 0.15x")
+    text = (CASES / "bias_tt_600mV.txt").read_text().replace("fall_kick = 0.151454", "fall_kick = 0.15x")
     with pytest.raises(spicerun.SpiceError, match="fall_kick is not a number"):
         spicerun.figures(text, dynamics.BIAS_FIGURES)
 
@@ -170,7 +170,7 @@ def stream_figures(name):
 
 
 def test_streaming_figures_by_hand():
-    recovery = dynamics.Recovery.from_figures(stream_figures("stream_ss_cold_900mV.log"), 0.9)
+    recovery = dynamics.Recovery.from_figures(stream_figures("stream_ss_cold_900mV.txt"), 0.9)
     assert recovery.residue_minus == pytest.approx(0.00100445 - 0.00299891, rel=1e-9)
     assert recovery.residue_plus == pytest.approx(-0.00303588 + 0.00307818, rel=1e-9)
     assert recovery.delay == pytest.approx(378.84e-12, rel=1e-9)
@@ -178,20 +178,20 @@ def test_streaming_figures_by_hand():
 
 
 def test_a_wrong_decision_has_no_delay():
-    recovery = dynamics.Recovery.from_figures(stream_figures("stream_tt_600mV.log"), 0.6)
+    recovery = dynamics.Recovery.from_figures(stream_figures("stream_tt_600mV.txt"), 0.6)
     assert not recovery.correct and recovery.delay is None
     assert recovery.settled_correct and recovery.settled_delay is not None
 
 
 def test_a_residue_as_large_as_the_step_is_refused():
-    figures = stream_figures("stream_tt_600mV.log")
+    figures = stream_figures("stream_tt_600mV.txt")
     figures["residue_minus"] = -0.6
     with pytest.raises(DynamicsError, match="residue_minus = -600 mV is not smaller than the 600 mV input step"):
         dynamics.Recovery.from_figures(figures, 0.6)
 
 
 def test_a_right_decision_without_its_delay_is_refused():
-    figures = stream_figures("stream_ss_cold_900mV.log")
+    figures = stream_figures("stream_ss_cold_900mV.txt")
     del figures["delay_minus_ps"]
     with pytest.raises(DynamicsError, match="printed no delay_minus_ps"):
         dynamics.Recovery.from_figures(figures, 0.9)
