@@ -108,3 +108,15 @@ def test_error_scan():
     assert magic.scan_errors("Loading foo\nError: unknown layer nosuch\n") == [
         "Error: unknown layer nosuch"]
     assert magic.scan_errors("Sourcing design .magicrc for technology ihp-sg13g2 ...\n") == []
+
+
+def test_magic_drc_count_is_read_once():
+    assert magic.drc_count("igm_t", "Loading\nIGM-MAGIC-DRC 8\nIGM-MAGIC-DONE\n") == 8
+    assert magic.drc_count("igm_t", "IGM-MAGIC-DRC 0\n") == 0
+
+
+@pytest.mark.parametrize("output", ["", "IGM-MAGIC-DRC \n", "IGM-MAGIC-DRC x\n",
+                                    "IGM-MAGIC-DRC 1\nIGM-MAGIC-DRC 2\n"])
+def test_missing_or_garbled_magic_drc_count_fails(output):
+    with pytest.raises(magic.MagicError, match="no single DRC count"):
+        magic.drc_count("igm_t", output)

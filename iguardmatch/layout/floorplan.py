@@ -309,7 +309,6 @@ def plan(design, study=()):
     kinds = dict(ROWS)
     rows = {name: PlannedRow(name, kind) for name, kind in ROWS}
     refusals, dense = [], []
-    model = {"n": comparator.MODELS["n"], "p": comparator.MODELS["p"]}
 
     # Groups in the order of the design file, each drawn by its generator
     groups_of_rows = {}
@@ -317,7 +316,7 @@ def plan(design, study=()):
         r = rules[key]
         kind = kinds[r.row]
         members = [devices[name] for name in r.instances]
-        wrong = [d.name for d in members if d.model != model[kind]]
+        wrong = [d.name for d in members if d.model != comparator.MODELS[kind]]
         try:
             if wrong:
                 raise GeometryError(f"{', '.join(wrong)} cannot sit in the {kind.upper()}MOS row "
@@ -350,9 +349,9 @@ def plan(design, study=()):
                     rows[r.row].items.append(Item(key, "beside", cell, gate([device])))
             else:
                 raise PlanError(f"group {key} has an unknown role {r.role!r}")
-        except (GeometryError, ValueError) as err:
-            if isinstance(err, PlanError):
-                raise
+        except PlanError:
+            raise
+        except ValueError as err:
             refusals.append(Refusal(key, str(err)))
 
     # Rows of groups and mirrors, drawn once all their groups are known
@@ -379,7 +378,7 @@ def plan(design, study=()):
                 placed += [devices[n] for _, names in outputs for n in names]
                 keys = " and ".join([keys] + [key for key, _ in outputs])
             rows[row].items.insert(0, Item(keys, "centre", cell, gate(placed)))
-        except (GeometryError, ValueError) as err:
+        except ValueError as err:
             refusals.append(Refusal(keys, str(err)))
 
     for row in rows.values():
