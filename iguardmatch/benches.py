@@ -14,6 +14,7 @@ BENCHES = {
     "mirror": "mirror.sp.j2",
     "offset": "offset.sp.j2",
     "delay": "delay.sp.j2",
+    "levels": "levels.sp.j2",
 }
 
 # Step and tolerances of the comparator's transients. tests/test_bench_step.py holds
@@ -22,6 +23,9 @@ BENCHES = {
 TSTEP = 2e-12
 TMAX = 10e-12
 DELAY_TMAX = 5e-12
+# The level bench takes 2 ps at most, because a cell whose outputs drift between the rails
+# over the held cycles read inside the level limits at 10 ps and outside them at 1 ps.
+LEVELS_TMAX = 2e-12
 OPTIONS = "reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear"
 
 # The comparator benches' values under signoff, which supplies the models, the
@@ -29,9 +33,19 @@ OPTIONS = "reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear"
 # itself in 7 steps: 10 mV / 2^7 = 78 uV.
 COMPARATOR = dict(header="", cell="igm_comparator", options=OPTIONS, tstep=TSTEP, tmax=TMAX,
                   params={})
+
+# Inputs of the output-level bench, held against the threshold
+LEVEL_CASES = [
+    dict(name="below_300mv", held=-0.3),
+    dict(name="below_100mv", held=-0.1),
+    dict(name="above_100mv", held=0.1),
+    dict(name="above_300mv", held=0.3),
+]
+
 VALUES = {
     "offset": dict(COMPARATOR, steps=7, widen=0),
     "delay": dict(COMPARATOR, tmax=DELAY_TMAX),
+    "levels": dict(COMPARATOR, tmax=LEVELS_TMAX, cycles=12, high=0.7, low=0.3, cases=LEVEL_CASES),
 }
 
 

@@ -78,7 +78,7 @@ def first_decision_copy(deck, folder):
 
 def test_benches_bring_no_models_or_cell(tmp_path):
     paths = {path.stem: path for path in benches.write_all(tmp_path / "build", log=print)}
-    for name in ("offset", "delay"):
+    for name in ("offset", "delay", "levels"):
         text = paths[name].read_text()
         print(f"{name} bench, {len(text.splitlines())} lines")
         assert not re.search(r"^\s*\.(lib|include)\b", text, re.MULTILINE | re.IGNORECASE)
@@ -214,4 +214,67 @@ def test_error_in_the_stand_in_fails(tmp_path):
     deck = bench_on("delay", tmp_path, CASES / "comparator_standin_broken.sp")
     with pytest.raises(SpiceError, match="undefined_switch") as err:
         spicerun.run(deck, tmp_path, expect=("correct",))
+    print(err.value)
+
+
+# Hand values of the level bench: the limits are 0.7 and 0.3 of 1.2 V, 840 and 360 mV.
+# A winning output at 0.71 or 0.69 of the supply (852 or 828 mV) lies 12 mV inside or
+# outside, as does a losing output at 0.29 or 0.31 (348 or 372 mV). The bench holds
+# INP 300 and 100 mV below the threshold (OUTN wins) and 100 and 300 mV above it (OUTP
+# wins) and reports the least margin of every case.
+LEVEL_CASES = ("below_300mv", "below_100mv", "above_100mv", "above_300mv")
+
+
+def level_run(tmp_path, **levels):
+    print("level bench on the stand-in with " + ", ".join(f"{k} = {v}" for k, v in levels.items()))
+    deck = bench_on("levels", tmp_path, standin(tmp_path, **levels))
+    expect = ("level_margin_mv", "levels_ok") + tuple(f"margin_{case}_mv" for case in LEVEL_CASES)
+    return run(deck, tmp_path, expect=expect)
+
+
+@pytest.mark.parametrize("levels, hand_mv", [
+    (dict(hip="0.71"), 12), (dict(hip="0.69"), -12),
+    (dict(hin="0.71"), 12), (dict(hin="0.69"), -12),
+    (dict(lon="0.29"), 12), (dict(lon="0.31"), -12),
+    (dict(lop="0.29"), 12), (dict(lop="0.31"), -12),
+])
+def test_levels_just_inside_and_past_each_limit(tmp_path, levels, hand_mv):
+    found = level_run(tmp_path, **levels)
+    print(f"  hand value {hand_mv} mV, levels_ok {int(hand_mv > 0)}")
+    assert found["level_margin_mv"] == pytest.approx(hand_mv, abs=0.5)
+    assert found["levels_ok"] == (1 if hand_mv > 0 else 0)
+
+
+# Hand values: OUTP at 0.75 and OUTN at 0.72 of the supply leave 60 mV when OUTP wins and
+# 24 mV when OUTN wins, and the reverse with the levels exchanged; the least is 24 mV.
+@pytest.mark.parametrize("hip, hin, above_mv, below_mv", [
+    ("0.75", "0.72", 60, 24), ("0.72", "0.75", 24, 60),
+])
+def test_levels_take_the_least_margin_in_either_order(tmp_path, hip, hin, above_mv, below_mv):
+    found = level_run(tmp_path, hip=hip, hin=hin)
+    print(f"  hand values {above_mv} mV above, {below_mv} mV below, least 24 mV")
+    for case in LEVEL_CASES:
+        hand = above_mv if case.startswith("above") else below_mv
+        assert found[f"margin_{case}_mv"] == pytest.approx(hand, abs=0.5)
+    assert found["level_margin_mv"] == pytest.approx(24, abs=0.5)
+    assert found["levels_ok"] == 1
+
+
+# Hand values: with first = 150 mV the first decision after each reset sees the input
+# 150 mV lower, so the 100 mV case above the threshold decides OUTN once and then OUTP.
+# The last sample is right, but the first leaves OUTP at 0 V and OUTN at 1.2 V.
+def test_levels_fail_on_a_wrong_early_decision(tmp_path):
+    found = level_run(tmp_path, first="150m")
+    print("  hand value -840 mV at the first sample of above_100mv, levels_ok 0")
+    assert found["outp_above_100mv_v"] == pytest.approx(1.2, abs=1e-3)
+    assert found["margin_above_100mv_mv"] == pytest.approx(-840, abs=0.5)
+    assert found["margin_above_300mv_mv"] == pytest.approx(360, abs=0.5)
+    assert found["levels_ok"] == 0
+
+
+def test_level_bench_on_the_broken_stand_in_fails(tmp_path):
+    print("level bench on the broken stand-in")
+    deck = bench_on("levels", tmp_path, CASES / "comparator_standin_broken.sp")
+    with pytest.raises(SpiceError, match="undefined_switch") as err:
+        spicerun.run(deck, tmp_path, expect=("levels_ok",))
     print(err.value)

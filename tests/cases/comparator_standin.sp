@@ -1,6 +1,6 @@
 * Comparator stand-in
 * A test circuit only, never part of a signed-off cell.
-.subckt igm_comparator INP INN CLK IBIAS OUTP OUTN VDD VSS vos=0 tdp=150p tdn=150p hyst=0 first=0
+.subckt igm_comparator INP INN CLK IBIAS OUTP OUTN VDD VSS vos=0 tdp=150p tdn=150p hyst=0 first=0 hip=1 hin=1 lop=0 lon=0
 
 * Load the bias input
 rbias IBIAS VSS 100k
@@ -36,9 +36,10 @@ rplus clk_p VSS 1k
 tminus clk_n VSS clk_m VSS z0=1k td={tdn}
 rminus clk_m VSS 1k
 
-* Raise the outputs on the delayed clock and drop them when CLK falls
-boutp OUTP VSS v = v(VDD, VSS) * v(held, VSS) * v(clk_n, VSS) * v(clk_p, VSS)
-boutn OUTN VSS v = v(VDD, VSS) * (1 - v(held, VSS)) * v(clk_n, VSS) * v(clk_m, VSS)
+* Raise the outputs on the delayed clock and drop them when CLK falls. The winning output
+* rises to hip or hin of the supply and the other to lop or lon.
+boutp OUTP VSS v = v(VDD, VSS) * v(clk_n, VSS) * v(clk_p, VSS) * (v(held, VSS) > 0.5 ? hip : lop)
+boutn OUTN VSS v = v(VDD, VSS) * v(clk_n, VSS) * v(clk_m, VSS) * (v(held, VSS) > 0.5 ? lon : hin)
 
 .model sample sw vt=0.7 vh=0 ron=100 roff=1e12
 .ends igm_comparator

@@ -14,7 +14,8 @@ optional cascode row), dense rows whose units share diffusion under low
 shields, and a row of several mirrored groups. The user guide's page Primitives describes every
 generator and its parameters. The comparator's schematic is drawn, with
 either input stage (the split-tail stage or the plain NMOS pair), and its
-offset and delay benches run under signoff on that schematic at every corner.
+offset, delay and output-level benches run under signoff on that schematic at
+every corner.
 Its layout and its energy, kickback and noise benches are not built yet, so
 each of its rows stands in `signoff/pending`. The user guide's page
 "Comparator benches" describes the benches and gives their figures.
@@ -156,9 +157,11 @@ as `error_pct` and `error_cascode_pct`. The stand-in tests run both benches on
 behavioural cells with a known imbalance under ngspice.
 
 The comparator's offset bench (offset.sp) prints `offset_mv` and `confirmed`,
-and its delay bench (delay.sp) prints `delay_ps` and `correct`. Their stand-in
-is a behavioural comparator with a set offset, delays, memory and first
-decision, in `tests/cases/comparator_standin.sp`.
+its delay bench (delay.sp) prints `delay_ps` and `correct`, and its level bench
+(levels.sp) prints `levels_ok`, 1 when both outputs are logic levels at every
+decision sample with INP held 100 and 300 mV either side of the threshold.
+Their stand-in is a behavioural comparator with a set offset, delays, memory,
+first decision and output levels, in `tests/cases/comparator_standin.sp`.
 
     python -m iguardmatch.balance NETLIST CELL DA DB    # drain capacitance balance
     python3 scripts/side_by_side.py                      # finger array beside the kit's generator

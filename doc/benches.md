@@ -99,6 +99,39 @@ prints 180 and 140 ps and `delay_ps` = 180 ps, and with the delays exchanged,
 140, 180 and 180 ps. A stand-in with a memory of 5 mV decides both 1 mV
 inputs wrongly and prints `correct` = 0 and no delay.
 
+## Output-level bench
+
+The offset and delay benches read only the sign of OUTP - OUTN, so they
+cannot tell a decision from two outputs left between the rails. The level
+bench (levels.sp) holds INP at the threshold minus 300 and 100 mV and plus
+100 and 300 mV, each for 12 cycles from a reset, and samples both outputs at
+every decision sample. The winning output must lie above 0.7 VDD and the
+other below 0.3 VDD at all 48 samples. The bench prints `levels_ok` (1 when
+they do), the least margin to either limit as `level_margin_mv` (negative
+where a limit is broken), each case's margin and its outputs at the last
+sample, and the highest level of the losing output during each evaluation
+as `loser_peak_*_v`, which no row holds. The row
+output_levels_threshold_range holds it at 0.3 and 0.9 V at every corner.
+
+| Stand-in | Hand value | Bench |
+|---|---|---|
+| winning OUTP at 0.71 or 0.69 VDD | +12 or -12 mV | +12 or -12 mV, `levels_ok` 1 or 0 |
+| winning OUTN at 0.71 or 0.69 VDD | +12 or -12 mV | the same |
+| losing OUTN or OUTP at 0.29 or 0.31 VDD | +12 or -12 mV | the same |
+| OUTP wins at 0.75 VDD, OUTN at 0.72 VDD, then exchanged | 24 mV, from the OUTN cases, then from the OUTP cases | 24 mV |
+| first decision after a reset 150 mV off | -840 mV at the first sample of the +100 mV case | -840 mV, `levels_ok` 0 |
+
+The stand-in takes the winning and losing levels of each output as
+parameters (hip, hin, lop and lon, fractions of the supply). The bench runs
+at a 2 ps step, at most 2 ps, because a cell whose outputs drift between the
+rails over the held cycles depends on the step. On the schematic at ss_cold
+and 0.3 V, on the point that the search chose at commit 27770c0 (INP 300 mV
+below the threshold), the
+least margin was +56.2 mV at most 10 ps, -20.3 mV at 5 ps, -69.4 mV at
+2 ps and -67.6 mV with a 0.5 ps step, at most 1 ps, and the fine tolerances
+below (runs of `levels.sp` outside signoff, not kept). A run takes about 28 s
+of CPU on the schematic.
+
 ## Time step
 
 `tests/test_bench_step.py` runs both benches on the nominal schematic of
