@@ -567,3 +567,7 @@ showed two weaknesses of the offset bench as planned and one of the cell.
        recovery and the delay.
      - The rows stand in ``signoff/pending`` with their figures. The fault
        tail_halved cannot be caught until the delay item passes.
+   * - At ss_cold and 0.3 V the plain preamplifier's tail had no headroom,
+       and both outputs stayed between the rails; sign-only benches passed.
+     - Output-level bench and row; tail bypass XMH1 and XMH2.
+     - Row met at every corner; fault bypass_removed.

@@ -41,6 +41,10 @@ V{{ name }}_SHIFT {{ g }} {{ name }}_G {{ shifts[name] }}
 {{ m("XMP2", "AP", "INN", "TP", "VSS", "pair") }}
 {{ m("XML1", "AN", "AN", "VDD", "VDD", "load") }}
 {{ m("XML2", "AP", "AP", "VDD", "VDD", "load") }}
+* Tail bypass: where a low threshold leaves the pair without headroom, TP falls to
+* ground and these pass the tail current into the loads; above it they are off
+{{ m("XMH1", "AN", "IBIAS", "TP", "VSS", "bypass") }}
+{{ m("XMH2", "AP", "IBIAS", "TP", "VSS", "bypass") }}
 {%- endif %}
 * Clock inverter
 {{ m("XMCKP", "CLKB", "CLK", "VDD", "VDD", "clock_p") }}

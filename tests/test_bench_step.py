@@ -3,12 +3,14 @@
 import multiprocessing
 import re
 import resource
+import shutil
+import subprocess
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import pytest
 
-from iguardmatch import benches, comparator, offset_check
+from iguardmatch import benches, comparator, netlist, offset_check
 from iguardmatch.sizing import corners, runs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -140,3 +142,56 @@ def test_the_decisions_agree_with_the_fine_step(results):
         fine = figures_of(results, bench, vcm, "fine")[0]
         print(f"delay bench at {vcm:g} V: correct {coarse['correct']:g}, fine {fine['correct']:g}")
         assert coarse["correct"] == fine["correct"]
+
+
+# The level bench on the plain cell without its tail bypass (the fault bypass_removed,
+# applied to a copy of the template), at ss_cold and 0.3 V with INP 300 mV below the
+# threshold: its outputs drift between the rails over the held cycles, which is where
+# the step tells. Agreement: the same verdict and 5 mV of margin.
+BYPASS_REMOVED = ROOT / "tests" / "faults" / "bypass_removed.patch"
+LEVEL_MV = 5
+
+
+@pytest.fixture(scope="module")
+def level_results(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("level_step")
+    templates = folder / "templates"
+    shutil.copytree(ROOT / "templates", templates)
+    result = subprocess.run(["patch", "--batch", "--no-backup-if-mismatch", "-d", str(folder), "-p1",
+                             "-i", str(BYPASS_REMOVED)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    design = comparator.load(ROOT / "designs" / "comparator.toml")
+    original = comparator.render
+    comparator.render = lambda template, **values: netlist.environment(templates).get_template(
+        template).render(**values)
+    try:
+        text = comparator.netlist(design, name=CELL)
+    finally:
+        comparator.render = original
+    assert design.input_stage == "plain" and "XMH1" not in text and "XMP1" in text
+    path = folder / f"{CELL}.spice"
+    path.write_text(text)
+
+    point = runs.Point(corners.named("ss_cold"), 0.3)
+    print("\nlevel bench at ss_cold and 0.3 V without the tail bypass, INP 300 mV below")
+    found = {}
+    with ProcessPoolExecutor(max_workers=2, mp_context=multiprocessing.get_context("fork")) as pool:
+        futures = {}
+        for step in ("coarse", "fine"):
+            values = dict(step_of("levels", step), cases=[dict(name="below_300mv", held=-0.3)])
+            text = benches.render("levels", header=runs.header(point, path), cell=CELL,
+                                  params=dict(vdd=point.corner.vdd, vcm=0.3), **values)
+            futures[pool.submit(offset_check.deck_run, text, "levels", folder / step,
+                                ("level_margin_mv", "levels_ok"))] = step
+        for future in as_completed(futures):
+            step = futures[future]
+            found[step] = future.result()
+            print(f"{step}: margin {found[step]['level_margin_mv']:.2f} mV, "
+                  f"levels_ok {found[step]['levels_ok']:g}")
+    return found
+
+
+def test_the_levels_agree_with_the_fine_step(level_results):
+    coarse, fine = level_results["coarse"], level_results["fine"]
+    assert coarse["levels_ok"] == fine["levels_ok"] == 0
+    assert abs(coarse["level_margin_mv"] - fine["level_margin_mv"]) <= LEVEL_MV

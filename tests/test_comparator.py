@@ -39,8 +39,9 @@ def test_plain_netlist():
     print("rendering the plain-pair comparator")
     design = comparator.load(DESIGN).with_stage("plain")
     found = devices(comparator.netlist(design))
-    assert len(found) == 6 + 24
+    assert len(found) == 8 + 24
     assert found["XMT"][:3] == ("TP", "IBIAS", "VSS")
+    assert found["XMH1"][:3] == ("AN", "IBIAS", "TP") and found["XMH2"][:3] == ("AP", "IBIAS", "TP")
     assert "XMC" not in found and "XMBL1" not in found
 
 

@@ -227,7 +227,8 @@ def test_each_stage_has_its_own_units(design):
     assert split_tail["XMP1"].devices == ("XMP1", "XMP2") and "XMP2" not in split_tail
     assert "XMBL1" in split_tail and "XMBL1" not in plain
     assert plain["XMT"].group == "tails" and "XMT" not in split_tail
-    assert len(split_tail) == 32 and len(plain) == 23
+    assert plain["XMH1"].devices == ("XMH1", "XMH2") and "XMH2" not in plain
+    assert len(split_tail) == 32 and len(plain) == 24
 
 
 # Broken inputs

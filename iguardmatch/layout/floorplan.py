@@ -88,6 +88,7 @@ STAGE_RULES = {
         "tail": ("bias", "output", "XMT"),
         "pair": ("preamplifier", "pair", "XMP1 XMP2"),
         "load": ("loads", "pair", "XML1 XML2"),
+        "bypass": ("coupling", "mirrored", "XMH1 XMH2"),
     }),
 }
 

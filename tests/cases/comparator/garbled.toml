@@ -32,6 +32,7 @@ bias = {w = 4.0, l = 1.0}
 tail = {w = 4.0, l = 1.0}
 pair = {w = 4.0, l = 0.5, fingers = 2}
 load = {w = 1.2, l = 0.6}
+bypass = {w = 0.3, l = 1.0}
 
 # Clocked stages behind either preamplifier
 [size

@@ -124,13 +124,12 @@ output_levels_threshold_range holds it at 0.3 and 0.9 V at every corner.
 The stand-in takes the winning and losing levels of each output as
 parameters (hip, hin, lop and lon, fractions of the supply). The bench runs
 at a 2 ps step, at most 2 ps, because a cell whose outputs drift between the
-rails over the held cycles depends on the step. On the schematic at ss_cold
-and 0.3 V, on the point that the search chose at commit 27770c0 (INP 300 mV
-below the threshold), the
-least margin was +56.2 mV at most 10 ps, -20.3 mV at 5 ps, -69.4 mV at
-2 ps and -67.6 mV with a 0.5 ps step, at most 1 ps, and the fine tolerances
-below (runs of `levels.sp` outside signoff, not kept). A run takes about 28 s
-of CPU on the schematic.
+rails over the held cycles depends on the step. Such a cell is the chosen
+point without its tail bypass, as the fault bypass_removed leaves it. At
+ss_cold and 0.3 V with INP 300 mV below the threshold its least margin was
++56.2 mV at most 10 ps, -20.3 mV at 5 ps and -69.4 mV at 2 ps, against
+-67.6 mV with the fine step and tolerances below (runs of `levels.sp` outside
+signoff, not kept). A run takes about 28 s of CPU on the schematic.
 
 ## Time step
 
@@ -144,6 +143,11 @@ within one bisection step (78 uV) and the delay within 2 ps.
 | offset | 0.6 V | +0.0390625 mV | +0.0390625 mV |
 | delay | 0.9 V | 265.48 ps | 266.43 ps |
 | delay | 0.6 V | no delay (correct = 0) | no delay (correct = 0) |
+
+The level bench is held against the fine step on the cell without its tail
+bypass at ss_cold and 0.3 V, INP 300 mV below the threshold, where the step
+matters: both runs must fail the limits and agree within 5 mV. They gave
+-69.41 mV at the chosen step and -67.60 mV at the fine one.
 
 With at most 10 ps the delay bench gave 263.66 ps, 2.77 ps short of the fine
 run, so it runs at 5 ps. At 0.6 V point B3 decides wrongly after full scale
@@ -181,38 +185,73 @@ does not show.
 ## Figures at seven corners
 
 These figures are from `signoff run signoff/comparator.toml` on the
-schematic of the point that the sizing search chose at commit 27770c0 (the
-plain stage, candidate plain+all of the page Sizing). The offset figures are
-from signoff's `spec/values.csv`. The delays are printed in the run logs of the
-same run, because the delay rows have no value where a decision is wrong.
-A dash is a delay that was not printed because a decision was wrong.
+schematic of designs/comparator.toml: the point that the sizing search chose
+at commit 27770c0 (the plain stage, candidate plain+all of the page Sizing)
+with the tail bypass of the page Sizing. The offset figures are from
+signoff's `spec/values.csv`. The delays and the level margins are printed in
+the run logs of the same run, because the delay rows have no value where a
+decision is wrong. A dash is a delay that was not printed because a decision
+was wrong.
 
-| Corner | Offset 0.3 / 0.6 / 0.9 V (mV) | Confirmed at 0.6 V | Decisions after full scale 0.3 / 0.6 / 0.9 V | Delay 0.3 / 0.6 / 0.9 V (ps) |
-|---|---|---|---|---|
-| tt | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 263.5 / 276.1 / 292.4 |
-| ss_cold | +0.039 / +0.039 / +0.039 | 1 | wrong / right / wrong | - / 384.5 / - |
-| ss_hot | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 344.0 / 365.9 / 384.8 |
-| ff_cold | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 194.7 / 196.9 / 209.9 |
-| ff_hot | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 231.9 / 239.3 / 249.0 |
-| sf | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 231.6 / 243.8 / 260.8 |
-| fs | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 308.5 / 316.5 / 337.9 |
+| Corner | Offset 0.3 / 0.6 / 0.9 V (mV) | Confirmed at 0.6 V | Decisions after full scale 0.3 / 0.6 / 0.9 V | Delay 0.3 / 0.6 / 0.9 V (ps) | Level margin 0.3 / 0.9 V (mV) |
+|---|---|---|---|---|---|
+| tt | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 264.0 / 274.5 / 291.5 | 360.0 / 360.0 |
+| ss_cold | +0.039 / +0.039 / +0.039 | 1 | wrong / right / wrong | - / 386.3 / - | 357.7 / 360.0 |
+| ss_hot | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 342.7 / 363.9 / 383.7 | 360.0 / 360.0 |
+| ff_cold | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 195.6 / 196.1 / 209.2 | 360.0 / 360.0 |
+| ff_hot | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 231.5 / 238.6 / 248.5 | 359.9 / 359.9 |
+| sf | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 231.5 / 242.2 / 259.8 | 360.0 / 360.0 |
+| fs | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 311.1 / 315.4 / 337.2 | 360.0 / 360.0 |
 
-Over 40 mismatch samples (seeds 1 to 40) at tt and 0.6 V the mean offset is
-+0.30 mV and the sigma 6.22 mV, and every sample is confirmed. Every nominal
-offset is +0.039 mV, the middle of the last bisection step above 0 mV, after
-an edge step left undecided at 0 mV.
+Every nominal offset is +0.039 mV, the middle of the last bisection step
+above 0 mV, after an edge step left undecided at 0 mV. The offset bench reads
+only the sign of OUTP - OUTN. At ss_cold and 0.3 V, with INP held 2 mV above
+or below the threshold for 12 cycles, the outputs end at 0.89 and 0.38 V, or
+0.41 and 0.86 V: right in sign, but not logic levels (runs of the level
+bench outside signoff, not kept). The level margins above hold only for
+inputs 100 mV or more from the threshold. In the same run the losing output
+rose to 0.61 V during the evaluation at ss_cold and 0.3 V, and to 0.50 V at
+sf and 0.3 V, before it fell, so the outputs must be read at the decision
+sample and not while CLK is high.
+
+The low end at ss_cold holds only nominally. With INP 300 mV below a 0.3 V
+threshold the pair passes about 0.34 uA, AN and AP are about 10 mV apart at
+the CLK edge, and the latch leaves the middle of the rails only about 0.7 ns
+after it. With mismatch (seeds 1 to 10, the level bench's two cases below
+the threshold, runs outside signoff, not kept) 6 of 10 samples decided OUTP
+in every cycle at ss_cold and 0.3 V, because the latch stage's own offset
+outweighs the preamplifier's output there. A tail bypass of 0.6, 1.0 or
+1.6 um in place of 0.3 um left 5 or 6 of the 10 wrong. The same ten samples
+gave full logic levels at ss_hot, ff_cold, sf and fs at 0.3 V and at ss_cold
+at 0.9 V. The specification holds mismatch at tt only, so no row sees this. The
+pending row of output_levels_threshold_range says so, and the cure is more
+preamplifier current at a 0.3 V gate.
+
+Over 40 mismatch samples (seeds 1 to 40) at tt and 0.6 V, sample 9 prints no
+offset. Its second decisions from a reset go to OUTP down to the 0 mV ramp
+level, where the streaming ramp decided OUTN, so its offset lies within the
+cell's streaming hysteresis of that level and the bench refuses it. The
+other 39 give a mean of -0.75 mV and a sigma of 6.67 mV, and each is
+confirmed. The tail bypass changed the device list, so the kit drew every
+sample again. A 50 mV shift on the gate of XMH1 moved the nominal offset at
+0.6 V by less than one bisection step (runs of the sizing code's offset deck,
+not kept), so the bypass adds no offset there, and the change against the
+earlier draw (mean +0.30 mV, sigma 6.22 mV, all 40 confirmed) is that of the
+draw.
 
 | Row | Limit | On the schematic |
 |---|---|---|
 | offset_systematic | within +-1 mV | met at every corner |
-| offset_systematic_threshold_range | within +-1 mV | met at every corner |
-| offset_mean | within +-1 mV | +0.30 mV |
-| offset_sigma | at most 5 mV | 6.22 mV, missed |
-| offset_sigma_stretch | at most 3 mV | 6.22 mV, missed |
-| offset_confirmed, offset_confirmed_mismatch | 1 | met |
-| delay | at most 300 ps | missed: 384.5 ps at ss_cold, 365.9 ps at ss_hot, 316.5 ps at fs |
-| delay_threshold_range | at most 300 ps | missed: ss_cold wrong at 0.3 and 0.9 V, up to 384.8 ps |
+| offset_systematic_threshold_range | within +-1 mV | met at every corner by the bench; at ss_cold and 0.3 V the outputs within a few millivolts of the threshold are not logic levels |
+| offset_mean | within +-1 mV | no value: sample 9 gives no offset (-0.75 mV over the other 39) |
+| offset_sigma | at most 5 mV | no value: sample 9 gives no offset (6.67 mV over the other 39) |
+| offset_sigma_stretch | at most 3 mV | the same |
+| offset_confirmed | 1 | met |
+| offset_confirmed_mismatch | 1 | no value for sample 9; the other 39 are confirmed |
+| delay | at most 300 ps | missed: 386.3 ps at ss_cold, 363.9 ps at ss_hot, 315.4 ps at fs |
+| delay_threshold_range | at most 300 ps | missed: ss_cold wrong at 0.3 and 0.9 V, up to 383.7 ps |
 | decision_after_full_scale | 1 | missed: 2 of 21 wrong |
+| output_levels_threshold_range | 1 | met at every corner |
 
 Point B3, which the design file held before the search, gave at commit 85a626f
 an offset sigma of 4.25 mV and a mean of -0.29 mV, decided wrongly in 11 of
@@ -224,8 +263,9 @@ missed schematic items stand in `signoff/pending` with the figures above.
 
 | Fault | Patch | Must fail | Outcome |
 |---|---|---|---|
-| preamp_input_wider | XMP1 of either input stage in fingers 15% wider | offset_systematic | caught, -3.01 to -5.43 mV over the corners (B3: -4.41 to -7.62 mV) |
+| preamp_input_wider | XMP1 of either input stage in fingers 15% wider | offset_systematic | caught, -3.16 to -5.59 mV over the corners (B3: -4.41 to -7.62 mV) |
 | tail_halved | first-stage clocked tail 0.5 um instead of 1.0 um | delay | miss, because the delay item already fails on the clean cell |
+| bypass_removed | the tail bypass XMH1 and XMH2 left out of the schematic | output_levels_threshold_range | caught at ss_cold and 0.3 V |
 | dense_pair_widened | double-tail input pair in fingers of 2.5 um, beyond the size class of igm_pair_dense | `make floorplan` ("no signed-off point covers") | caught: `signoff run signoff/comparator.toml` saw make floorplan fail with that message |
 
 On a patched copy of point B3 (`signoff sim` of the delay bench) the halved

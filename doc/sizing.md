@@ -269,7 +269,7 @@ sizes of both:
 | Stage | Devices | Source of the sizes |
 |---|---|---|
 | split_tail | NMOS pair 8 by 0.6 um in two fingers, a 4.6 uA tail a side, a 5.5 by 0.5 um coupling device whose gate sits one diode drop above a replica of the INN side, PMOS diode loads 1.2 by 0.6 um with 2 uA bleeds | sketch point S1s5 |
-| plain | NMOS pair 4 by 0.5 um in two fingers, PMOS diode loads 1.2 by 0.6 um, one 5 uA tail | the best plain point of the sketches (n2L2) |
+| plain | NMOS pair 4 by 0.5 um in two fingers, PMOS diode loads 1.2 by 0.6 um, one 5 uA tail, and a tail bypass of two 0.3 by 1 um NMOS from AN and AP to the tail node, their gates on IBIAS | the best plain point of the sketches (n2L2); the bypass was sized by hand after the search |
 
 The equaliser, the double-tail stage and the latch behind either stage are
 those of sketch point B3: the equaliser pulse is a NAND of CLKB and a slow
@@ -280,8 +280,24 @@ inside the cell makes CLKB from CLK. The sketch biased IBIAS at 1 uA through a
 1 um diode. The cell takes the specified 5 uA through a diode of five 1 um
 fingers, so every mirrored current is the sketch's.
 
+The tail bypass serves the low end of the threshold range. At ss_cold and a
+0.3 V threshold the input pair needs more than 0.3 V of gate voltage to pass
+its tail current, so the tail node TP falls to a few millivolts and the pair
+passes well under 1 uA of the 5 uA. Without the bypass the diode loads then
+carry almost nothing, the double-tail stage's gate charge pumps AN and AP up
+to about 1.17 V in every reset phase, and the latch is left between the rails
+(see the row output_levels_threshold_range on the page "Comparator benches").
+The bypass devices see IBIAS on their gates and TP on their sources. Once TP
+falls to ground they pass the tail current that the pair cannot take into the
+loads, about 0.35 uA at ss_cold and 0.3 V, and so keep AN and AP biased. Above
+the low end TP sits at 0.2 V or more, and they carry under 1 nA at 0.6 and
+0.9 V at every corner (operating points with CLK low and both inputs at the
+threshold, runs outside signoff, not kept). The kickback prediction below
+takes the bypass from the netlist with the other devices on its nodes. The
+streaming, delay and energy predictions leave it out.
+
 Each instance belongs to one mismatch group (`comparator.GROUPS`): input_pair,
-loads, tails (the tails and the coupling device with its bias), bias,
+loads, tails (the tails, the tail bypass, and the coupling device with its bias), bias,
 equaliser, stage_pair, reset, latch_p, latch_n and clocked. The sizing runs
 switch the kit's `mm_ok` per group, and they can put a DC source in series with
 any gate.
@@ -442,7 +458,7 @@ in a row and say how it is drawn. The rules cover both input stages.
 |---|---|---|---|
 | bias | NMOS | split tails (pair), bias diode, replica tail | bias diode and tail (mirror) |
 | preamplifier | NMOS | input pair, replica | input pair |
-| coupling | NMOS | coupling device (centred), keepers (mirrored), gate diode, gate capacitor | none |
+| coupling | NMOS | coupling device (centred), keepers (mirrored), gate diode, gate capacitor | tail bypass (mirrored) |
 | double_tail | NMOS | double-tail input pair (dense, two rows), first-stage tail | the same |
 | latch | NMOS | cross-coupled NMOS pair and reset devices (row of groups) | the same |
 | pulse | NMOS | equaliser switch (centred), clock inverter, delay, NAND and driver devices | the same |
@@ -535,24 +551,27 @@ are pulse (which took the 5-finger, 2 um long bias diode), bias and
 preamplifier. The cell holds 76.8 um2 of gate, so the gates fill only 5% of
 it.
 
-The point that the search chose (the plain stage, candidate plain+all below)
-is drawn by `make floorplan`. Its Magic DRC count is 0 and its klayout.db box
-agrees to the grid:
+The point that the search chose (the plain stage, candidate plain+all below),
+with its tail bypass, is drawn by `make floorplan`. Its Magic DRC count is 0
+and its klayout.db box agrees to the grid:
 
 | Row | Width | Height | Gate area |
 |---|---|---|---|
 | bias | 7.20 um | 10.47 um | 8.00 um2 |
 | preamplifier | 8.22 um | 8.91 um | 4.00 um2 |
+| coupling | 2.73 um | 1.83 um | 0.64 um2 |
 | double_tail | 6.49 um | 10.50 um | 2.13 um2 |
-| latch | 7.01 um | 4.66 um | 0.92 um2 |
+| latch | 5.96 um | 4.66 um | 0.88 um2 |
 | pulse | 6.94 um | 2.53 um | 0.63 um2 |
 | latch_p | 6.35 um | 9.31 um | 1.17 um2 |
 | pulse_p | 5.52 um | 3.53 um | 0.75 um2 |
 | loads | 6.25 um | 8.11 um | 1.48 um2 |
 
-The box is 9.880 um by 63.410 um, or 626.5 um2: 146.5 um2 (31%) over the
-budget and 26.5 um2 over the 600 um2 row. The widest rows are preamplifier,
-bias and latch.
+The coupling row holds the tail bypass, mirrored about the axis next to the
+input pair, and the packing put the NAND's driver beside it. The box is
+9.880 um by 65.480 um, or 646.9 um2: 166.9 um2 (35%) over the budget and
+46.9 um2 over the 600 um2 row. The bypass row adds 2.07 um of height and
+20.4 um2. The widest rows are preamplifier, bias and pulse.
 
 ![Floorplan of the chosen point](floorplan.png)
 
@@ -574,12 +593,12 @@ These runs show how far the drawing levers reach:
 |---|---|
 | B3, as above | 1519.0 um2 |
 | B3 with `--study all` (every pair with low shields, shared diffusion where it balances) | 1209.9 um2 |
-| `make floorplan` (the chosen plain point) | 626.5 um2 |
-| `python3 -m iguardmatch.sizing.area --study all` (the chosen point, dense pairs) | 542.0 um2 |
+| `make floorplan` (the chosen plain point with its tail bypass) | 646.9 um2 |
+| `python3 -m iguardmatch.sizing.area --study all` (the same, dense pairs) | 562.5 um2 |
 
 A study run writes no GDS and names the dense drawings that would need a new
 sign-off point. To reach 480 um2 at a width near 10 um, the rows must total
-about 43 um of height inside the rings and their gaps, against 58 um now, so
+about 43 um of height inside the rings and their gaps, against 60 um now, so
 rows must merge as well:
 
 - Give the groups of a row one finger width, so that more of them share a
@@ -700,6 +719,12 @@ CLK falling edge as the delay bench does) gave:
 | decision_after_full_scale | 1 | 2 of 21 wrong (ss_cold at 0.3 and 0.9 V) | 11 of 21 wrong |
 | delay | at most 300 ps | 384.5 ps at ss_cold, 365.9 ps at ss_hot, 316.5 ps at fs | 4 corners wrong, 333.9 ps at ss_hot |
 | delay_threshold_range | at most 300 ps | ss_cold wrong, up to 384.8 ps at ss_hot | 7 of 14 wrong, up to 379.8 ps |
+
+These figures, and those below, are of the point as the search chose it. The
+design file has since given it the tail bypass of the section on the
+comparator's schematic. The sign-off figures with the bypass are on the page
+"Comparator benches", and its floorplan is above. The search itself has not
+been run again.
 
 The chosen point against every budget of the architecture's sizing table:
 
