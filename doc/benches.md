@@ -184,10 +184,10 @@ does not show.
 
 ## Figures at seven corners
 
-These figures are from `signoff run signoff/comparator.toml` on the
-schematic of designs/comparator.toml: the point that the sizing search chose
-at commit 27770c0 (the plain stage, candidate plain+all of the page Sizing)
-with the tail bypass of the page Sizing. The offset figures are from
+These figures are from `signoff run signoff/comparator.toml` at commit
+a571be3, on the schematic of the point that the sizing search chose at commit
+27770c0 (the plain stage, candidate plain+all of the page Sizing) with the
+tail bypass of the page Sizing. The offset figures are from
 signoff's `spec/values.csv`. The delays and the level margins are printed in
 the run logs of the same run, because the delay rows have no value where a
 decision is wrong. A dash is a delay that was not printed because a decision
