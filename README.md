@@ -16,9 +16,23 @@ generator and its parameters. The comparator's schematic is drawn, with
 either input stage (the split-tail stage or the plain NMOS pair), and its
 offset, delay and output-level benches run under signoff on that schematic at
 every corner.
+
+The comparator is specified for thresholds (its input common mode) from 0.3
+to 0.9 V. A 3-bit flash over 0 to 1.2 V would also place thresholds at 0.15
+and 1.05 V, and at 0.15 V its decisions fail. In runs of the level and delay
+benches at 0.15 V on the schematic (outside signoff), INP held at 0 V left
+both outputs between the rails at ss_cold (0.67 and 0.61 V), and the 1 mV
+decisions after a full-scale input went wrong at tt, ss_cold, ff_cold, sf and
+fs.
+
 Its layout and its energy, kickback and noise benches are not built yet, so
-each of its rows stands in `signoff/pending`. The user guide's page
-"Comparator benches" describes the benches and gives their figures.
+each of its rows stands in `signoff/pending`. The schematic already misses
+two of those rows. Its energy per decision, counting VDD, the 5 uA bias and
+the CLK pin, is 162.9 fJ at ff_hot and 0.6 V against 150 fJ. Under
+full-scale steps at INP, INN behind 10 kohm and 200 fF leaves the threshold
+by more than 10 mV at ff_hot, ff_cold and fs. `signoff/pending` names the
+runs. The user guide's page "Comparator benches" describes the benches and
+gives their figures.
 
 The sizing code of the comparator reads the kit's mismatch
 coefficients at run time, sweeps sg13_lv_nmos and sg13_lv_pmos into

@@ -329,7 +329,10 @@ corner, and the sign-off run gives -3 to -57 uV (see Matching for each
 corner).
 
 On the same extraction `python -m iguardmatch.balance` gives 4553.31 aF on DA
-and 4548.47 aF on DB, a difference of 4.85 aF.
+and 4548.47 aF on DB, a difference of 4.85 aF. That is the drain balance
+only. Gate B carries 420.65 aF more than gate A (see Matching), which the
+pair bench cannot show, so the cell is not balanced as the double-tail
+stage's input pair, whose gates the preamplifier drives.
 
 The table below sets the dense pair beside the same devices drawn with the
 defaults, as a common centroid (A B B A) and interdigitated (A B A B). All
@@ -605,6 +608,28 @@ an area of 142.68 um2, against 210.34 um2 with the default shields. Note that
 the two-row PMOS pair with one-finger units is the least balanced. Its links
 between the rows are a larger part of its short drains, and the two gate
 levels are not mirror images of each other. Its offset is not specified.
+
+The gate balance is not measured by any row. In each NMOS pair cell the gate
+bar of B lies below that of A, next to the rail bar, so gate B carries more
+capacitance than gate A. On the extractions of `signoff run
+signoff/primitives.toml --only pex` at commit f03ae5b, read with
+`python3 -m iguardmatch.balance NETLIST CELL GA GB`:
+
+| Cell | GA (aF) | GB (aF) | GA minus GB (aF) |
+|---|---|---|---|
+| igm_pair_centroid | 3340.45 | 5721.06 | -2380.61 |
+| igm_pair_interdigitated | 3323.15 | 5738.38 | -2415.23 |
+| igm_pair_centroid_rows | 5252.60 | 7341.30 | -2088.70 |
+| igm_pair_centroid_large | 5696.13 | 8863.89 | -3167.76 |
+| igm_pair_dense | 2143.67 | 2564.32 | -420.65 |
+| igm_pair_centroid_p | 2531.72 | 2562.03 | -30.31 |
+
+The pair bench drives both gates from ideal sources, so the difference
+cannot reach its figure. A pair whose gates are driven from high-impedance
+nodes takes an offset from it. The double-tail stage's pair is such a pair,
+driven from the preamplifier's diode-loaded outputs. In an earlier run with
+igm_pair_dense, extracted, in place of XMI1 and XMI2, the comparator's offset
+lay beyond -1 mV at every corner (signoff/pending gives the row).
 
 The mirror bench (templates/mirror.sp.j2, rendered to build/benches/mirror.sp)
 feeds IN of each mirror from an ideal 5 uA source, the comparator's bias
