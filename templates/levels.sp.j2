@@ -48,7 +48,6 @@ let case_margin = 0
 let worst = 1e6
 let loser_peak = 0
 let peak = 0
-let bad = 0
 let levels_ok = 0
 
 op
