@@ -104,7 +104,7 @@ inputs wrongly and prints `correct` = 0 and no delay.
 The offset and delay benches read only the sign of OUTP - OUTN, so they
 cannot tell a decision from two outputs left between the rails. The level
 bench (levels.sp) holds INP at the threshold minus 300 and 100 mV and plus
-100 and 300 mV, each for 12 cycles from a reset, and samples both outputs at
+100 and 300 mV, each for 12 cycles from a reset, and reads both outputs at
 every decision sample. The winning output must lie above 0.7 VDD and the
 other below 0.3 VDD at all 48 samples. The bench prints `levels_ok` (1 when
 they do), the least margin to either limit as `level_margin_mv` (negative
@@ -219,7 +219,7 @@ threshold the pair passes about 0.34 uA, AN and AP are about 10 mV apart at
 the CLK edge, and the latch leaves the middle of the rails only about 0.7 ns
 after it. With mismatch (seeds 1 to 10, the level bench's two cases below
 the threshold, runs outside signoff, not kept) 6 of 10 samples decided OUTP
-in every cycle at ss_cold and 0.3 V, because the latch stage's own offset
+with full levels at ss_cold and 0.3 V, because the latch stage's own offset
 outweighs the preamplifier's output there. A tail bypass of 0.6, 1.0 or
 1.6 um in place of 0.3 um left 5 or 6 of the 10 wrong. The same ten samples
 gave full logic levels at ss_hot, ff_cold, sf and fs at 0.3 V and at ss_cold
@@ -235,7 +235,7 @@ other 39 give a mean of -0.75 mV and a sigma of 6.67 mV, and each is
 confirmed. The tail bypass changed the device list, so the kit drew every
 sample again. A 50 mV shift on the gate of XMH1 moved the nominal offset at
 0.6 V by less than one bisection step (runs of the sizing code's offset deck,
-not kept), so the bypass adds no offset there, and the change against the
+not kept), so the bypass adds no measurable offset there, and the change against the
 earlier draw (mean +0.30 mV, sigma 6.22 mV, all 40 confirmed) is that of the
 draw.
 

@@ -269,7 +269,7 @@ sizes of both:
 | Stage | Devices | Source of the sizes |
 |---|---|---|
 | split_tail | NMOS pair 8 by 0.6 um in two fingers, a 4.6 uA tail a side, a 5.5 by 0.5 um coupling device whose gate sits one diode drop above a replica of the INN side, PMOS diode loads 1.2 by 0.6 um with 2 uA bleeds | sketch point S1s5 |
-| plain | NMOS pair 4 by 0.5 um in two fingers, PMOS diode loads 1.2 by 0.6 um, one 5 uA tail, and a tail bypass of two 0.3 by 1 um NMOS from AN and AP to the tail node, their gates on IBIAS | the best plain point of the sketches (n2L2); the bypass was sized by hand after the search |
+| plain | NMOS pair 4 by 0.5 um in two fingers, PMOS diode loads 1.2 by 0.6 um, one 5 uA tail, and a tail bypass of two 0.3 by 1 um NMOS from AN and AP to the tail node, their gates on IBIAS | the best plain point of the sketches (n2L2); the bypass was chosen after the search from level and delay runs with widths of 0.15 to 0.8 um |
 
 The equaliser, the double-tail stage and the latch behind either stage are
 those of sketch point B3: the equaliser pulse is a NAND of CLKB and a slow
@@ -570,7 +570,7 @@ and its klayout.db box agrees to the grid:
 The coupling row holds the tail bypass, mirrored about the axis next to the
 input pair, and the packing put the NAND's driver beside it. The box is
 9.880 um by 65.480 um, or 646.9 um2: 166.9 um2 (35%) over the budget and
-46.9 um2 over the 600 um2 row. The bypass row adds 2.07 um of height and
+46.9 um2 over the 600 um2 row. The coupling row adds 2.07 um of height and
 20.4 um2. The widest rows are preamplifier, bias and pulse.
 
 ![Floorplan of the chosen point](floorplan.png)
