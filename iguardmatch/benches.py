@@ -15,6 +15,7 @@ BENCHES = {
     "offset": "offset.sp.j2",
     "delay": "delay.sp.j2",
     "levels": "levels.sp.j2",
+    "levels_short": "levels.sp.j2",
 }
 
 # Step and tolerances of the comparator's transients. tests/test_bench_step.py holds
@@ -46,6 +47,9 @@ VALUES = {
     "offset": dict(COMPARATOR, steps=7, widen=0),
     "delay": dict(COMPARATOR, tmax=DELAY_TMAX),
     "levels": dict(COMPARATOR, tmax=LEVELS_TMAX, cycles=12, high=0.7, low=0.3, cases=LEVEL_CASES),
+    # The same cases, 3 cycles each, for the rows that run it on many mismatch samples
+    "levels_short": dict(COMPARATOR, tmax=LEVELS_TMAX, cycles=3, high=0.7, low=0.3,
+                         cases=LEVEL_CASES),
 }
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 from .netlist import render
 
 MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
-STAGES = {"split_tail": "split-tail", "plain": "plain NMOS"}
+STAGES = {"split_tail": "split-tail", "plain": "plain complementary"}
 GRID = 5
 
 # Size keys of each input stage and of the clocked stages, with the device kind
@@ -18,7 +18,9 @@ STAGE_SIZES = {
     "split_tail": {"bias": "n", "split_tail": "n", "replica": "n", "replica_tail": "n",
                    "bias_p": "p", "gate_source": "p", "gate_diode": "n", "coupling": "n",
                    "gate_cap": "n", "keeper": "n", "pair": "n", "load": "p", "bleed": "p"},
-    "plain": {"bias": "n", "tail": "n", "pair": "n", "load": "p", "bypass": "n"},
+    "plain": {"bias": "n", "tail": "n", "pair": "n", "load": "p", "sense": "n", "sense_load": "p",
+              "tail_p": "p", "pair_p": "p", "fold_diode": "n", "fold_mirror": "n",
+              "fold_keep": "p", "fold_equaliser": "n", "fold_leak": "n"},
 }
 CLOCKED_SIZES = {"clock_p": "p", "clock_n": "n", "delay_p": "p", "delay_n": "n",
                  "nand_p": "p", "nand_n": "n", "driver_p": "p", "driver_n": "n",
@@ -28,12 +30,13 @@ CLOCKED_SIZES = {"clock_p": "p", "clock_n": "n", "delay_p": "p", "delay_n": "n",
 
 # Mismatch groups of the offset split, by instance
 GROUPS = {
-    "input_pair": ("XMP1", "XMP2"),
-    "loads": ("XML1", "XML2", "XMBL1", "XMBL2"),
-    "tails": ("XMT", "XMH1", "XMH2", "XMT1", "XMT2", "XMR", "XMTR", "XMPB", "XMG", "XMDG", "XMC",
-              "XMCG", "XMK1", "XMK2"),
+    "input_pair": ("XMP1", "XMP2", "XMQ1", "XMQ2"),
+    "loads": ("XML1", "XML2", "XMBL1", "XMBL2", "XMF1", "XMF2", "XMM1", "XMM2", "XMA1", "XMA2",
+              "XMD1", "XMD2"),
+    "tails": ("XMT", "XMS", "XMSL", "XMTQ", "XMT1", "XMT2", "XMR", "XMTR", "XMPB", "XMG", "XMDG",
+              "XMC", "XMCG", "XMK1", "XMK2"),
     "bias": ("XMB",),
-    "equaliser": ("XMSP", "XMSN"),
+    "equaliser": ("XMSP", "XMSN", "XMSF"),
     "stage_pair": ("XMI1", "XMI2"),
     "reset": ("XMRS1", "XMRS2"),
     "latch_p": ("XMXP1", "XMXP2"),

@@ -41,10 +41,28 @@ V{{ name }}_SHIFT {{ g }} {{ name }}_G {{ shifts[name] }}
 {{ m("XMP2", "AP", "INN", "TP", "VSS", "pair") }}
 {{ m("XML1", "AN", "AN", "VDD", "VDD", "load") }}
 {{ m("XML2", "AP", "AP", "VDD", "VDD", "load") }}
-* Tail bypass: where a low threshold leaves the pair without headroom, TP falls to
-* ground and these pass the tail current into the loads; above it they are off
-{{ m("XMH1", "AN", "IBIAS", "TP", "VSS", "bypass") }}
-{{ m("XMH2", "AP", "IBIAS", "TP", "VSS", "bypass") }}
+* PMOS pair for the low end of the threshold range. Where a low threshold leaves the
+* NMOS pair without headroom, TP falls towards ground and XMS passes the tail current
+* that the pair cannot take into XMSL, whose mirror XMTQ feeds the PMOS pair. Each side's
+* current is folded through an NMOS mirror into the load on the other side, so that INP
+* moves AN as the NMOS pair does. XMA1 and XMA2 keep a quarter of the PMOS tail current
+* in each fold diode, so that neither fold node collapses when the pair steers fully,
+* and XMSF equalises the fold nodes with AN and AP. Above the low end TP sits high, XMS
+* is off, and the leaks XMD1 and XMD2 hold the fold nodes and the mirrors off.
+{{ m("XMS", "PD", "IBIAS", "TP", "VSS", "sense") }}
+{{ m("XMSL", "PD", "PD", "VDD", "VDD", "sense_load") }}
+{{ m("XMTQ", "TQ", "PD", "VDD", "VDD", "tail_p") }}
+{{ m("XMQ1", "FP", "INP", "TQ", "VDD", "pair_p") }}
+{{ m("XMQ2", "FN", "INN", "TQ", "VDD", "pair_p") }}
+{{ m("XMF1", "FP", "FP", "VSS", "VSS", "fold_diode") }}
+{{ m("XMF2", "FN", "FN", "VSS", "VSS", "fold_diode") }}
+{{ m("XMM1", "AP", "FP", "VSS", "VSS", "fold_mirror") }}
+{{ m("XMM2", "AN", "FN", "VSS", "VSS", "fold_mirror") }}
+{{ m("XMA1", "FP", "PD", "VDD", "VDD", "fold_keep") }}
+{{ m("XMA2", "FN", "PD", "VDD", "VDD", "fold_keep") }}
+{{ m("XMSF", "FP", "EQ", "FN", "VSS", "fold_equaliser") }}
+{{ m("XMD1", "FP", "IBIAS", "VSS", "VSS", "fold_leak") }}
+{{ m("XMD2", "FN", "IBIAS", "VSS", "VSS", "fold_leak") }}
 {%- endif %}
 * Clock inverter
 {{ m("XMCKP", "CLKB", "CLK", "VDD", "VDD", "clock_p") }}

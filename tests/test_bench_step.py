@@ -144,11 +144,11 @@ def test_the_decisions_agree_with_the_fine_step(results):
         assert coarse["correct"] == fine["correct"]
 
 
-# The level bench on the plain cell without its tail bypass (the fault bypass_removed,
-# applied to a copy of the template), at ss_cold and 0.3 V with INP 300 mV below the
-# threshold: its outputs drift between the rails over the held cycles, which is where
-# the step tells. Agreement: the same verdict and 5 mV of margin.
-BYPASS_REMOVED = ROOT / "tests" / "faults" / "bypass_removed.patch"
+# The level bench on the plain cell without its PMOS pair (tests/cases/pmos_path_removed.patch,
+# applied to a copy of the templates), at ss_cold and 0.3 V with INP 300 mV below the
+# threshold: its outputs drift between the rails over the held cycles, which is where the
+# step tells. Agreement: the same verdict and 5 mV of margin.
+PMOS_PATH_REMOVED = ROOT / "tests" / "cases" / "pmos_path_removed.patch"
 LEVEL_MV = 5
 
 
@@ -158,22 +158,19 @@ def level_results(tmp_path_factory):
     templates = folder / "templates"
     shutil.copytree(ROOT / "templates", templates)
     result = subprocess.run(["patch", "--batch", "--no-backup-if-mismatch", "-d", str(folder), "-p1",
-                             "-i", str(BYPASS_REMOVED)], capture_output=True, text=True)
+                             "-i", str(PMOS_PATH_REMOVED)], capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     design = comparator.load(ROOT / "designs" / "comparator.toml")
-    original = comparator.render
-    comparator.render = lambda template, **values: netlist.environment(templates).get_template(
-        template).render(**values)
-    try:
+    with pytest.MonkeyPatch.context() as patched:
+        patched.setattr(comparator, "render", lambda template, **values: netlist.environment(
+            templates).get_template(template).render(**values))
         text = comparator.netlist(design, name=CELL)
-    finally:
-        comparator.render = original
-    assert design.input_stage == "plain" and "XMH1" not in text and "XMP1" in text
+    assert design.input_stage == "plain" and "XMQ1" not in text and "XMP1" in text
     path = folder / f"{CELL}.spice"
     path.write_text(text)
 
     point = runs.Point(corners.named("ss_cold"), 0.3)
-    print("\nlevel bench at ss_cold and 0.3 V without the tail bypass, INP 300 mV below")
+    print("\nlevel bench at ss_cold and 0.3 V without the PMOS pair, INP 300 mV below")
     found = {}
     with ProcessPoolExecutor(max_workers=2, mp_context=multiprocessing.get_context("fork")) as pool:
         futures = {}

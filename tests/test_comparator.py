@@ -39,9 +39,13 @@ def test_plain_netlist():
     print("rendering the plain-pair comparator")
     design = comparator.load(DESIGN).with_stage("plain")
     found = devices(comparator.netlist(design))
-    assert len(found) == 8 + 24
+    assert len(found) == 20 + 24
     assert found["XMT"][:3] == ("TP", "IBIAS", "VSS")
-    assert found["XMH1"][:3] == ("AN", "IBIAS", "TP") and found["XMH2"][:3] == ("AP", "IBIAS", "TP")
+    # The PMOS pair's tail comes from the sense device on TP, and each side folds into the
+    # load of the other side, so that INP moves AN as the NMOS pair does
+    assert found["XMS"][:3] == ("PD", "IBIAS", "TP") and found["XMTQ"][:3] == ("TQ", "PD", "VDD")
+    assert found["XMQ1"][:3] == ("FP", "INP", "TQ") and found["XMM1"][:3] == ("AP", "FP", "VSS")
+    assert found["XMQ2"][:3] == ("FN", "INN", "TQ") and found["XMM2"][:3] == ("AN", "FN", "VSS")
     assert "XMC" not in found and "XMBL1" not in found
 
 

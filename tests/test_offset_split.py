@@ -227,8 +227,9 @@ def test_each_stage_has_its_own_units(design):
     assert split_tail["XMP1"].devices == ("XMP1", "XMP2") and "XMP2" not in split_tail
     assert "XMBL1" in split_tail and "XMBL1" not in plain
     assert plain["XMT"].group == "tails" and "XMT" not in split_tail
-    assert plain["XMH1"].devices == ("XMH1", "XMH2") and "XMH2" not in plain
-    assert len(split_tail) == 32 and len(plain) == 24
+    assert plain["XMQ1"].devices == ("XMQ1", "XMQ2") and "XMQ2" not in plain
+    assert plain["XMM1"].group == "loads" and plain["XMS"].group == "tails"
+    assert len(split_tail) == 32 and len(plain) == 32
 
 
 # Broken inputs

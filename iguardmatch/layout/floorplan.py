@@ -34,7 +34,7 @@ IMPLANT_BORDER = 30
 # Rows bottom up: the NMOS block, then the PMOS block above it
 ROWS = (("bias", "n"), ("preamplifier", "n"), ("coupling", "n"), ("double_tail", "n"),
         ("latch", "n"), ("pulse", "n"),
-        ("latch_p", "p"), ("pulse_p", "p"), ("loads", "p"))
+        ("latch_p", "p"), ("pulse_p", "p"), ("loads", "p"), ("preamplifier_p", "p"))
 
 # Options of the dense drawings that the rules use
 DENSE_PAIR = dict(rows=2, shared=True, low_shields=True)
@@ -88,7 +88,15 @@ STAGE_RULES = {
         "tail": ("bias", "output", "XMT"),
         "pair": ("preamplifier", "pair", "XMP1 XMP2"),
         "load": ("loads", "pair", "XML1 XML2"),
-        "bypass": ("coupling", "mirrored", "XMH1 XMH2"),
+        "sense": ("coupling", "array", "XMS"),
+        "fold_diode": ("coupling", "mirrored", "XMF1 XMF2"),
+        "fold_mirror": ("coupling", "mirrored", "XMM1 XMM2"),
+        "fold_leak": ("coupling", "array", "XMD1 XMD2"),
+        "fold_equaliser": ("coupling", "centred", "XMSF"),
+        "fold_keep": ("pulse_p", "mirrored", "XMA1 XMA2"),
+        "pair_p": ("preamplifier_p", "pair", "XMQ1 XMQ2"),
+        "sense_load": ("preamplifier_p", "array", "XMSL"),
+        "tail_p": ("preamplifier_p", "array", "XMTQ"),
     }),
 }
 

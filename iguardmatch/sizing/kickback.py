@@ -34,9 +34,12 @@ STARVED_SHARE = 0.1
 # 2 phiF of the body-effect law, V
 SURFACE_POTENTIAL = 0.8
 
-# Nets of the cell
+# Nets of the cell. The model holds each bias net (the split-tail stage's coupling gate and
+# PMOS bias, and the plain stage's sense load and fold nodes) at its operating point of the
+# INP level
 PORTS = ("inp", "inn", "clk", "ibias", "outp", "outn", "vdd")
-FIXED_NETS = ("vdd", "vss", "inp", "inn", "ibias", "g", "pb")
+BIAS_NETS = ("ibias", "g", "pb", "pd", "fp", "fn")
+FIXED_NETS = ("vdd", "vss", "inp", "inn") + BIAS_NETS
 EQUALISER_GATES = ("eq", "eqb")
 CLOCK = "clk"
 # EQB = NAND(CLKB, C2), and C2 falls slowly after CLKB rises
@@ -273,7 +276,7 @@ def operating_points(design, point, folder):
     """Node voltages, currents and thresholds with CLK low at each INP level, and the
     double-tail gates' thresholds with CLK high."""
     parts = schematic(design)
-    nodes = list(parts.nodes) + [net for net in ("ibias", "g", "pb")
+    nodes = list(parts.nodes) + [net for net in BIAS_NETS
                                  if any(net in (d.gate, d.drain, d.source) for d in parts.devices)]
     nodes += sorted({d.source for d in parts.clocked})
     listed = parts.devices + parts.clocked
@@ -553,7 +556,7 @@ class Preamplifier:
     def fixed(self, level):
         values = {"vdd": self.vdd, "vss": 0.0, "inp": level_voltage(level, self.vcm, self.vdd),
                   "inn": self.vcm}
-        values.update({net: self.levels[level][f"v_{net}"] for net in ("ibias", "g", "pb")
+        values.update({net: self.levels[level][f"v_{net}"] for net in BIAS_NETS
                        if f"v_{net}" in self.levels[level]})
         return values
 

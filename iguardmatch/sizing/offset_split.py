@@ -15,8 +15,9 @@ from . import corners, crosscheck, kit, runs
 
 # Matched pairs; the first device of each is shifted and stands for both
 PAIRS = (("XMP1", "XMP2"), ("XML1", "XML2"), ("XMBL1", "XMBL2"), ("XMT1", "XMT2"),
-         ("XMH1", "XMH2"), ("XMK1", "XMK2"), ("XMI1", "XMI2"), ("XMRS1", "XMRS2"),
-         ("XMXP1", "XMXP2"), ("XMXN1", "XMXN2"), ("XMPR1", "XMPR2"))
+         ("XMQ1", "XMQ2"), ("XMF1", "XMF2"), ("XMM1", "XMM2"), ("XMA1", "XMA2"), ("XMD1", "XMD2"),
+         ("XMK1", "XMK2"), ("XMI1", "XMI2"), ("XMRS1", "XMRS2"), ("XMXP1", "XMXP2"),
+         ("XMXN1", "XMXN2"), ("XMPR1", "XMPR2"))
 PARTNER = {first: second for first, second in PAIRS}
 SECOND = {second for _, second in PAIRS}
 

@@ -32,7 +32,15 @@ bias = {w = 4.0, l = 1.0}
 tail = {w = 4.0, l = 1.0}
 pair = {w = 4.0, l = 0.5, fingers = 2}
 load = {w = 1.2, l = 0.6}
-bypass = {w = 0.3, l = 1.0}
+sense = {w = 2.0, l = 1.0}
+sense_load = {w = 2.0, l = 1.0}
+tail_p = {w = 4.0, l = 1.0}
+pair_p = {w = 0.6, l = 0.2, fingers = 2}
+fold_diode = {w = 0.6, l = 0.5}
+fold_mirror = {w = 0.3, l = 0.5}
+fold_keep = {w = 1.0, l = 1.0}
+fold_equaliser = {w = 0.5, l = 0.13}
+fold_leak = {w = 0.3, l = 2.0}
 
 # Clocked stages behind either preamplifier
 [size]
