@@ -569,5 +569,11 @@ showed two weaknesses of the offset bench as planned and one of the cell.
        tail_halved cannot be caught until the delay item passes.
    * - At ss_cold and 0.3 V the plain preamplifier's tail had no headroom,
        and both outputs stayed between the rails; sign-only benches passed.
-     - Output-level bench and row; tail bypass XMH1 and XMH2.
-     - Row met at every corner; fault bypass_removed.
+     - Output-level bench and row; a tail bypass, since replaced by the
+       PMOS pair of the next row.
+     - Row met at every corner.
+   * - At ss_cold and 0.3 V, six of ten mismatch samples decided inputs
+       100 mV below the threshold wrongly.
+     - PMOS pair fed from the tail deficit, folded into the loads; a
+       mismatch level row.
+     - Every sample right at four corners; fold_crossed caught.

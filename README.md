@@ -13,24 +13,29 @@ common centroid in one or two rows), the current mirror (1:N, with an
 optional cascode row), dense rows whose units share diffusion under low
 shields, and a row of several mirrored groups. The user guide's page Primitives describes every
 generator and its parameters. The comparator's schematic is drawn, with
-either input stage (the split-tail stage or the plain NMOS pair), and its
-offset, delay and output-level benches run under signoff on that schematic at
-every corner.
+either input stage (the split-tail stage, or the plain stage: an NMOS pair,
+with a PMOS pair that takes over at low thresholds), and its offset, delay and
+output-level benches run under signoff on that schematic at every corner, the
+output levels also on mismatch samples.
 
 The comparator is specified for thresholds (its input common mode) from 0.3
-to 0.9 V. A 3-bit flash over 0 to 1.2 V would also place thresholds at 0.15
-and 1.05 V, and at 0.15 V its decisions fail. In runs of the level and delay
-benches at 0.15 V on the schematic (outside signoff), INP held at 0 V left
-both outputs between the rails at ss_cold (0.67 and 0.61 V), and the 1 mV
-decisions after a full-scale input went wrong at tt, ss_cold, ff_cold, sf and
-fs.
+to 0.9 V. Over that range the schematic holds its outputs at logic levels for
+inputs 100 mV or more from the threshold at every corner, and on 10 mismatch
+samples at tt, ss_cold, ss_hot and fs. It decides the 1 mV input after a
+full-scale input of the opposite sign wrongly at ss_cold at 0.3 and 0.9 V. A
+3-bit flash over 0 to 1.2 V would also place thresholds at 0.15 and 1.05 V.
+In runs of the level and delay benches at 0.15 V on the schematic (outside
+signoff), the outputs reached logic levels at every corner, and the 1 mV
+decisions after a full-scale input went wrong at ss_cold and fs (at tt the
+-1 mV decision was right in sign only, at -0.09 V).
 
 Its layout and its energy, kickback and noise benches are not built yet, so
 each of its rows stands in `signoff/pending`. The schematic already misses
 two of those rows. Its energy per decision, counting VDD, the 5 uA bias and
-the CLK pin, is 162.9 fJ at ff_hot and 0.6 V against 150 fJ. Under
+the CLK pin, is 164.3 fJ at ff_hot and 0.6 V against 150 fJ. Under
 full-scale steps at INP, INN behind 10 kohm and 200 fF leaves the threshold
-by more than 10 mV at ff_hot, ff_cold and fs. `signoff/pending` names the
+by more than 10 mV at ff_hot, ff_cold and fs at 0.3 V, at ff_hot and
+ff_cold at 0.6 V, and at every corner at 0.9 V. `signoff/pending` names the
 runs. The user guide's page "Comparator benches" describes the benches and
 gives their figures.
 

@@ -85,14 +85,23 @@ applies to a copy of the rendered deck.
 
 ## Delay bench
 
-INP sits at 0 V for three cycles and switches, in 20 ps at the CLK falling
-edge, to the threshold plus 1 mV for one cycle, then to 1.2 V for three
+INP sits at 0 V for three cycles and switches, in 20 ps (the parameter
+`edge`) from the CLK falling edge, to the threshold plus 1 mV for one cycle, then to 1.2 V for three
 cycles and to the threshold minus 1 mV for one cycle, in one transient of 8
 cycles. The bench prints `correct` (1 when the first 1 mV decision is OUTP
 and the second OUTN). Only then it prints the delay of each sign, from CLK
 rising through VDD/2 to the rising output through VDD/2, and `delay_ps`, the
 larger of the two. A wrong decision prints no delay, so the delay row fails
-on a missing figure.
+on a missing figure. The row decision_after_full_scale_slow_edge runs the
+same deck at 0.6 V with 50 ps edges, which a sample-and-hold in front of the
+comparator may well give. No requirement sets the edge. A slower edge leaves
+less of the equaliser pulse after INP has crossed the threshold. At ss_cold
+and 0.6 V the least overdrive that the -1 mV decision after 1.2 V takes right
+lies between 0.8 and 0.9 mV with 50 ps edges and between 0.6 and 0.7 mV with
+20 ps edges, against 0.9 to 1.0 mV and under 0.8 mV on the cell with the tail
+bypass. A step that starts 25 ps after the CLK falling edge turns that
+decision wrong on both cells (runs of the delay bench outside signoff, not
+kept).
 
 On the stand-in with delays of 180 ps (OUTP) and 140 ps (OUTN), the bench
 prints 180 and 140 ps and `delay_ps` = 180 ps, and with the delays exchanged,
@@ -113,6 +122,15 @@ sample, and the highest level of the losing output during each evaluation
 as `loser_peak_*_v`, which no row holds. The row
 output_levels_threshold_range holds it at 0.3 and 0.9 V at every corner.
 
+The same deck with 3 cycles a case (levels_short.sp, 12 decision samples)
+serves the row output_levels_mismatch, which holds it on each of 10 mismatch
+samples at tt, ss_cold, ss_hot and fs, at 0.3 and 0.9 V. The specification
+holds mismatch at tt only, but every chip carries mismatch, and a comparator
+must decide an input 100 mV from its threshold at every corner. ss_cold is
+where the NMOS pair has the least headroom at 0.3 V, and ss_hot, fs and tt
+show whether the cell holds across temperature and the skewed corner. The row
+takes 80 runs, so its deck is the short one.
+
 | Stand-in | Hand value | Bench |
 |---|---|---|
 | winning OUTP at 0.71 or 0.69 VDD | +12 or -12 mV | +12 or -12 mV, `levels_ok` 1 or 0 |
@@ -125,11 +143,11 @@ The stand-in takes the winning and losing levels of each output as
 parameters (hip, hin, lop and lon, fractions of the supply). The bench runs
 at a 2 ps step, at most 2 ps, because a cell whose outputs drift between the
 rails over the held cycles depends on the step. Such a cell is the chosen
-point without its tail bypass, as the fault bypass_removed leaves it. At
-ss_cold and 0.3 V with INP 300 mV below the threshold its least margin was
-+56.2 mV at most 10 ps, -20.3 mV at 5 ps and -69.4 mV at 2 ps, against
--67.6 mV with the fine step and tolerances below (runs of `levels.sp` outside
-signoff, not kept). A run takes about 28 s of CPU on the schematic.
+point with its NMOS pair alone, as it was before its tail bypass and its PMOS
+pair. At ss_cold and 0.3 V with INP 300 mV below the threshold its least
+margin was +56.2 mV at most 10 ps, -20.3 mV at 5 ps and -69.4 mV at 2 ps,
+against -67.6 mV with the fine step and tolerances below (runs of `levels.sp`
+outside signoff, not kept). A run takes about 28 s of CPU on the schematic.
 
 ## Time step
 
@@ -144,8 +162,9 @@ within one bisection step (78 uV) and the delay within 2 ps.
 | delay | 0.9 V | 265.48 ps | 266.43 ps |
 | delay | 0.6 V | no delay (correct = 0) | no delay (correct = 0) |
 
-The level bench is held against the fine step on the cell without its tail
-bypass at ss_cold and 0.3 V, INP 300 mV below the threshold, where the step
+The level bench is held against the fine step on the cell with its NMOS
+pair alone (tests/cases/pmos_path_removed.patch, applied to a copy of the
+templates) at ss_cold and 0.3 V, INP 300 mV below the threshold, where the step
 matters: both runs must fail the limits and agree within 5 mV. They gave
 -69.41 mV at the chosen step and -67.60 mV at the fine one.
 
@@ -185,73 +204,71 @@ does not show.
 ## Figures at seven corners
 
 These figures are from `signoff run signoff/comparator.toml` at commit
-a571be3, on the schematic of the point that the sizing search chose at commit
+a79fc6b, on the schematic of the point that the sizing search chose at commit
 27770c0 (the plain stage, candidate plain+all of the page Sizing) with the
-tail bypass of the page Sizing. The offset figures are from
-signoff's `spec/values.csv`. The delays and the level margins are printed in
-the run logs of the same run, because the delay rows have no value where a
-decision is wrong. A dash is a delay that was not printed because a decision
-was wrong.
+PMOS pair of the page Sizing. The offset figures are from signoff's
+`spec/values.csv`. The delays and the level margins are printed in the run
+logs of the same run, because the delay rows have no value where a decision
+is wrong. A dash is a delay that was not printed because a decision was wrong.
 
-| Corner | Offset 0.3 / 0.6 / 0.9 V (mV) | Confirmed at 0.6 V | Decisions after full scale 0.3 / 0.6 / 0.9 V | Delay 0.3 / 0.6 / 0.9 V (ps) | Level margin 0.3 / 0.9 V (mV) |
-|---|---|---|---|---|---|
-| tt | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 264.0 / 274.5 / 291.5 | 360.0 / 360.0 |
-| ss_cold | +0.039 / +0.039 / +0.039 | 1 | wrong / right / wrong | - / 386.3 / - | 357.7 / 360.0 |
-| ss_hot | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 342.7 / 363.9 / 383.7 | 360.0 / 360.0 |
-| ff_cold | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 195.6 / 196.1 / 209.2 | 360.0 / 360.0 |
-| ff_hot | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 231.5 / 238.6 / 248.5 | 359.9 / 359.9 |
-| sf | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 231.5 / 242.2 / 259.8 | 360.0 / 360.0 |
-| fs | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 311.1 / 315.4 / 337.2 | 360.0 / 360.0 |
+| Corner | Offset 0.3 / 0.6 / 0.9 V (mV) | Confirmed at 0.6 V | Decisions after full scale 0.3 / 0.6 / 0.9 V | Delay 0.3 / 0.6 / 0.9 V (ps) | Delay at 0.6 V, 50 ps edges (ps) | Level margin 0.3 / 0.9 V (mV) |
+|---|---|---|---|---|---|---|
+| tt | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 268.3 / 271.9 / 291.0 | 272.4 | 360.0 / 360.0 |
+| ss_cold | +0.039 / +0.039 / +0.039 | 1 | wrong / right / wrong | - / 371.6 / - | 385.4 | 360.0 / 360.0 |
+| ss_hot | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 347.3 / 361.8 / 384.3 | 362.3 | 360.0 / 360.0 |
+| ff_cold | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 197.9 / 194.3 / 208.4 | 195.0 | 360.0 / 360.0 |
+| ff_hot | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 232.0 / 237.8 / 248.9 | 238.2 | 359.9 / 359.9 |
+| sf | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 235.0 / 239.3 / 258.9 | 239.8 | 360.0 / 360.0 |
+| fs | +0.039 / +0.039 / +0.039 | 1 | right / right / right | 318.9 / 313.3 / 337.4 | 314.0 | 360.0 / 360.0 |
 
 Every nominal offset is +0.039 mV, the middle of the last bisection step
 above 0 mV, after an edge step left undecided at 0 mV. The offset bench reads
-only the sign of OUTP - OUTN. At ss_cold and 0.3 V, with INP held 2 mV above
-or below the threshold for 12 cycles, the outputs end at 0.89 and 0.38 V, or
-0.41 and 0.86 V: right in sign, but not logic levels (runs of the level
-bench outside signoff, not kept). The level margins above hold only for
-inputs 100 mV or more from the threshold. In the same run the losing output
-rose to 0.61 V during the evaluation at ss_cold and 0.3 V, and to 0.50 V at
-sf and 0.3 V, before it fell, so the outputs must be read at the decision
-sample and not while CLK is high.
+only the sign of OUTP - OUTN. Every decision with 50 ps input edges at 0.6 V
+is right. At ss_cold the -1 mV decision after full scale is wrong at 0.3 and
+0.9 V, with OUTP - OUTN at +1.20 V at the sample, and the +1 mV decision
+after 0 V is right at both (+1.07 V at 0.3 V). In the level runs the losing
+output rose to at most 0.42 V during an evaluation (ff_hot at 0.9 V) before
+it fell. At ss_cold and 0.3 V, INP held 2 mV above or below the threshold for
+12 cycles gave full logic levels (margin 357.4 mV), and the losing output
+rose to 0.61 V during the evaluation, so the outputs must be read at the
+decision sample and not while CLK is high (runs of the level bench outside
+signoff, not kept; with the tail bypass the outputs ended at 0.41 and 0.86 V).
 
-The low end at ss_cold holds only nominally. With INP 300 mV below a 0.3 V
-threshold the pair passes about 0.34 uA, AN and AP are about 10 mV apart at
-the CLK edge, and the latch leaves the middle of the rails only about 0.7 ns
-after it. With mismatch (seeds 1 to 10, the level bench's two cases below
-the threshold, runs outside signoff, not kept) 6 of 10 samples decided OUTP
-with full levels at ss_cold and 0.3 V, because the latch stage's own offset
-outweighs the preamplifier's output there. A tail bypass of 0.6, 1.0 or
-1.6 um in place of 0.3 um left 5 or 6 of the 10 wrong. The same ten samples
-gave full logic levels at ss_hot, ff_cold, sf and fs at 0.3 V and at ss_cold
-at 0.9 V. The specification holds mismatch at tt only, so no row sees this. The
-pending row of output_levels_threshold_range says so, and the cure is more
-preamplifier current at a 0.3 V gate.
+Over 10 mismatch samples (seeds 1 to 10) the level margin is at least
+359.97 mV at tt, ss_cold, ss_hot and fs at 0.3 and 0.9 V (row
+output_levels_mismatch). With the tail bypass that the PMOS pair replaced, 5
+of the 10 samples decided OUTP with INP below a 0.3 V threshold at ss_cold,
+because the starved NMOS pair left only 5 to 14 mV between AN and AP and the
+latch stage's own offset outweighed it. With the PMOS pair, INP held 100 mV
+below the threshold for 12 cycles leaves +11.4 to +34.2 mV between AN and AP
+before the last evaluation (runs outside signoff, not kept).
 
-Over 40 mismatch samples (seeds 1 to 40) at tt and 0.6 V, sample 9 prints no
+Over 40 mismatch samples (seeds 1 to 40) at tt and 0.6 V, sample 17 prints no
 offset. Its second decisions from a reset go to OUTP down to the 0 mV ramp
 level, where the streaming ramp decided OUTN, so its offset lies within the
 cell's streaming hysteresis of that level and the bench refuses it. The
-other 39 give a mean of -0.75 mV and a sigma of 6.67 mV, and each is
-confirmed. The tail bypass changed the device list, so the kit drew every
-sample again. A 50 mV shift on the gate of XMH1 moved the nominal offset at
-0.6 V by less than one bisection step (runs of the sizing code's offset deck,
-not kept), so the bypass adds no measurable offset there, and the change against the
-earlier draw (mean +0.30 mV, sigma 6.22 mV, all 40 confirmed) is that of the
-draw.
+other 39 give a mean of -0.63 mV and a sigma of 5.81 mV, and each is
+confirmed. The PMOS pair changed the device list, so the kit drew every
+sample again. At 0.6 V the PMOS pair and its fold carry under 4 nA, and their
+devices add under 16 nA to AN or AP at any corner (page Sizing), so the change
+against the earlier draw with the tail bypass (mean -0.75 mV, sigma 6.67 mV
+over 39 samples, sample 9 refused) is mostly that of the draw.
 
 | Row | Limit | On the schematic |
 |---|---|---|
 | offset_systematic | within +-1 mV | met at every corner |
-| offset_systematic_threshold_range | within +-1 mV | met at every corner by the bench; at ss_cold and 0.3 V the outputs within a few millivolts of the threshold are not logic levels |
-| offset_mean | within +-1 mV | no value: sample 9 gives no offset (-0.75 mV over the other 39) |
-| offset_sigma | at most 5 mV | no value: sample 9 gives no offset (6.67 mV over the other 39) |
+| offset_systematic_threshold_range | within +-1 mV | met at every corner |
+| offset_mean | within +-1 mV | no value: sample 17 gives no offset (-0.63 mV over the other 39) |
+| offset_sigma | at most 5 mV | no value: sample 17 gives no offset (5.81 mV over the other 39) |
 | offset_sigma_stretch | at most 3 mV | the same |
 | offset_confirmed | 1 | met |
-| offset_confirmed_mismatch | 1 | no value for sample 9; the other 39 are confirmed |
-| delay | at most 300 ps | missed: 386.3 ps at ss_cold, 363.9 ps at ss_hot, 315.4 ps at fs |
-| delay_threshold_range | at most 300 ps | missed: ss_cold wrong at 0.3 and 0.9 V, up to 383.7 ps |
+| offset_confirmed_mismatch | 1 | no value for sample 17; the other 39 are confirmed |
+| delay | at most 300 ps | missed: 371.6 ps at ss_cold, 361.8 ps at ss_hot, 313.3 ps at fs |
+| delay_threshold_range | at most 300 ps | missed: ss_cold wrong at 0.3 and 0.9 V, up to 384.3 ps |
 | decision_after_full_scale | 1 | missed: 2 of 21 wrong |
+| decision_after_full_scale_slow_edge | 1 | met at every corner |
 | output_levels_threshold_range | 1 | met at every corner |
+| output_levels_mismatch | 1 | met on every sample at the four corners |
 
 Point B3, which the design file held before the search, gave at commit 85a626f
 an offset sigma of 4.25 mV and a mean of -0.29 mV, decided wrongly in 11 of
@@ -263,9 +280,10 @@ missed schematic items stand in `signoff/pending` with the figures above.
 
 | Fault | Patch | Must fail | Outcome |
 |---|---|---|---|
-| preamp_input_wider | XMP1 of either input stage in fingers 15% wider | offset_systematic | caught, -3.16 to -5.59 mV over the corners (B3: -4.41 to -7.62 mV) |
+| preamp_input_wider | XMP1 of either input stage in fingers 15% wider | offset_systematic | caught, -3.09 to -5.66 mV over the corners (B3: -4.41 to -7.62 mV) |
 | tail_halved | first-stage clocked tail 0.5 um instead of 1.0 um | delay | miss, because the delay item already fails on the clean cell |
-| bypass_removed | the tail bypass XMH1 and XMH2 left out of the schematic | output_levels_threshold_range | caught at ss_cold and 0.3 V |
+| sense_removed | the sense device XMS left out of the schematic, so that the PMOS pair gets no tail current | output_levels_threshold_range | miss: the row still holds, with 80.4 mV of margin at ss_cold and 0.3 V. The row output_levels_mismatch fails on a patched copy (`signoff sim` at ss_cold and 0.3 V: 5 of 10 samples wrong), but the fault does not repeat that row's 80 runs |
+| fold_crossed | the fold mirrors drawing from the load on their own side | output_levels_threshold_range | caught at ss_cold and 0.3 V (-840 mV) |
 | dense_pair_widened | double-tail input pair in fingers of 2.5 um, beyond the size class of igm_pair_dense | `make floorplan` ("no signed-off point covers") | caught: `signoff run signoff/comparator.toml` saw make floorplan fail with that message |
 
 On a patched copy of point B3 (`signoff sim` of the delay bench) the halved
@@ -276,6 +294,8 @@ fault stays listed as a miss in `signoff/pending`.
 
 ## Run time
 
-The whole comparator sign-off (spec and faults, 68 offset runs and 35 delay
-runs) took 145 s on 8 cores and 958 s of CPU, or about 0.19 s of CPU a
-nanosecond of transient with signoff's own work included.
+The whole comparator sign-off at commit a79fc6b (spec: 61 offset runs, 35
+delay runs, 14 runs of the level bench and 80 of its short deck; faults) took
+446 s of spec and 1196 s of faults on 8 cores. signoff runs each fault on one
+core, and the two faults on the level row each take its 14 runs in turn, so
+they set the faults' time.

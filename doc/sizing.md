@@ -269,7 +269,7 @@ sizes of both:
 | Stage | Devices | Source of the sizes |
 |---|---|---|
 | split_tail | NMOS pair 8 by 0.6 um in two fingers, a 4.6 uA tail a side, a 5.5 by 0.5 um coupling device whose gate sits one diode drop above a replica of the INN side, PMOS diode loads 1.2 by 0.6 um with 2 uA bleeds | sketch point S1s5 |
-| plain | NMOS pair 4 by 0.5 um in two fingers, PMOS diode loads 1.2 by 0.6 um, one 5 uA tail, and a tail bypass of two 0.3 by 1 um NMOS from AN and AP to the tail node, their gates on IBIAS | the best plain point of the sketches (n2L2); the bypass was chosen after the search from level and delay runs with widths of 0.15 to 0.8 um |
+| plain | NMOS pair 4 by 0.5 um in two fingers, PMOS diode loads 1.2 by 0.6 um, one 5 uA tail, and for the low end of the threshold range a PMOS pair 0.6 by 0.2 um in two fingers, fed from a sense device on the tail node and folded through NMOS mirrors into the loads | the best plain point of the sketches (n2L2); the PMOS pair and its fold were sized after the search from level, delay, mismatch and kickback runs |
 
 The equaliser, the double-tail stage and the latch behind either stage are
 those of sketch point B3: the equaliser pulse is a NAND of CLKB and a slow
@@ -280,25 +280,68 @@ inside the cell makes CLKB from CLK. The sketch biased IBIAS at 1 uA through a
 1 um diode. The cell takes the specified 5 uA through a diode of five 1 um
 fingers, so every mirrored current is the sketch's.
 
-The tail bypass serves the low end of the threshold range. At ss_cold and a
-0.3 V threshold the input pair needs more than 0.3 V of gate voltage to pass
+The PMOS pair serves the low end of the threshold range. At ss_cold and a
+0.3 V threshold the NMOS pair needs more than 0.3 V of gate voltage to pass
 its tail current, so the tail node TP falls to a few millivolts and the pair
-passes well under 1 uA of the 5 uA. Without the bypass the diode loads then
-carry almost nothing, the double-tail stage's gate charge pumps AN and AP up
-to about 1.17 V in every reset phase, and the latch is left between the rails
-(see the row output_levels_threshold_range on the page "Comparator benches").
-The bypass devices see IBIAS on their gates and TP on their sources. Once TP
-falls to ground they pass the tail current that the pair cannot take into the
-loads, about 0.35 uA at ss_cold and 0.3 V, and so keep AN and AP biased. Above
-the low end TP sits at 0.2 V or more, and they carry under 1 nA at 0.6 and
-0.9 V at every corner (operating points with CLK low and both inputs at the
-threshold, runs outside signoff, not kept). The kickback prediction below
-takes the bypass from the netlist with the other devices on its nodes. The
-streaming, delay and energy predictions leave it out.
+passes well under 1 uA of the 5 uA. A preamplifier in that state puts only a
+few millivolts between AN and AP for an input 100 mV from the threshold, and
+the mismatch of the double-tail stage and the latch decides instead.
 
-Each instance belongs to one mismatch group (`comparator.GROUPS`): input_pair,
-loads, tails (the tails, the tail bypass, and the coupling device with its bias), bias,
-equaliser, stage_pair, reset, latch_p, latch_n and clocked. The sizing runs
+| Device | Size | Connection |
+|---|---|---|
+| XMS, sense | NMOS 2 by 1 um | from PD to TP, gate on IBIAS |
+| XMSL, sense load | PMOS 2 by 1 um | diode on PD |
+| XMTQ, PMOS tail | PMOS 4 by 1 um | from VDD to TQ, gate on PD: twice the sense current |
+| XMQ1, XMQ2, PMOS pair | PMOS 0.6 by 0.2 um in two fingers | gates on INP and INN, drains on the fold nodes FP and FN |
+| XMF1, XMF2, fold diodes | NMOS 0.6 by 0.5 um | diodes on FP and FN |
+| XMM1, XMM2, fold mirrors | NMOS 0.3 by 0.5 um | XMM1 from AP (gate FP), XMM2 from AN (gate FN) |
+| XMA1, XMA2, fold keep-alive | PMOS 1 by 1 um | from VDD into FP and FN, gate on PD |
+| XMSF, fold equaliser | NMOS 0.5 by 0.13 um | across FP and FN, gate on EQ |
+| XMD1, XMD2, fold leaks | NMOS 0.3 by 2 um | from FP and FN to ground, gates on IBIAS |
+
+Once TP falls towards ground, XMS passes the tail current that the NMOS pair
+cannot take, and XMTQ gives the PMOS pair twice that. Each side of the PMOS
+pair folds through its diode and mirror into the load of the other side, so a
+rising INP lowers AN as it does through the NMOS pair. The keep-alive sources
+keep each fold diode conducting when the pair steers fully, and XMSF equalises
+the fold nodes in the same pulse that equalises AN and AP. Without them, the
+delay bench decided both 1 mV inputs after full scale wrongly at 0.3 V at every
+corner (runs outside signoff, not kept). Above the low end TP sits at 0.2 V or
+more, XMS is off, and the leaks hold the fold nodes and mirrors off. A short,
+narrow PMOS pair keeps its gate charge small: on the sizing code's kick deck
+with INP switching between 0 and 1.2 V every two cycles, the kick at INN at
+ff_hot and 0.6 V is 11.3 mV, as with the tail bypass, and was 14.3 mV with a
+PMOS pair of 4 by 0.5 um in two fingers.
+
+These are the operating points with CLK low and both inputs at the threshold
+(ngspice operating-point runs of the cell's netlist, outside signoff, not
+kept):
+
+| Corner | XMS at 0.3 V | PMOS tail at 0.3 V | Most of any device of the PMOS path at 0.6 and 0.9 V | Supply at 0.6 V |
+|---|---|---|---|---|
+| tt | 0.80 uA | 1.52 uA | 0.54 nA | 9.93 uA |
+| ss_cold | 1.41 uA | 2.61 uA | 1.19 nA | 9.33 uA |
+| ss_hot | 0.69 uA | 1.33 uA | 3.79 nA | 10.04 uA |
+| ff_cold | 0.73 uA | 1.36 uA | 0.04 nA | 9.97 uA |
+| ff_hot | 0.17 uA | 0.32 uA | 15.9 nA (XMM1) | 10.67 uA |
+| sf | 1.03 uA | 1.95 uA | 1.04 nA | 9.79 uA |
+| fs | 0.58 uA | 1.11 uA | 0.29 nA | 10.07 uA |
+
+The supply current at 0.6 and 0.9 V is that of the stage with the tail bypass
+in its place to within 0.04 uA (ff_hot). At ss_cold and 0.3 V the DC output
+AN - AP for INP 100 mV below the threshold rose from 24 to 60 mV. In
+transient runs of the cell with INP held there for 12 cycles (outside
+signoff, not kept), AN - AP before the last evaluation was +11.4 to +34.2 mV
+over mismatch seeds 1 to 10, against +4.8 to +13.7 mV with the tail bypass
+that the PMOS pair replaced. The kickback prediction below takes the new devices on AN, AP and TP from the netlist and
+holds the sense load and the fold nodes at their operating points, as it holds
+the bias nets. The streaming, delay and energy predictions leave them out.
+
+Each instance belongs to one mismatch group (`comparator.GROUPS`): input_pair
+(both pairs), loads (with the fold diodes, mirrors, keep-alive sources and
+leaks), tails (the tails, the sense device, its load and the PMOS tail, and the
+coupling device with its bias), bias, equaliser (with the fold equaliser),
+stage_pair, reset, latch_p, latch_n and clocked. The sizing runs
 switch the kit's `mm_ok` per group, and they can put a DC source in series with
 any gate.
 
@@ -458,13 +501,14 @@ in a row and say how it is drawn. The rules cover both input stages.
 |---|---|---|---|
 | bias | NMOS | split tails (pair), bias diode, replica tail | bias diode and tail (mirror) |
 | preamplifier | NMOS | input pair, replica | input pair |
-| coupling | NMOS | coupling device (centred), keepers (mirrored), gate diode, gate capacitor | tail bypass (mirrored) |
+| coupling | NMOS | coupling device (centred), keepers (mirrored), gate diode, gate capacitor | fold equaliser (centred), fold diodes and fold mirrors (mirrored), fold leaks, sense device |
 | double_tail | NMOS | double-tail input pair (dense, two rows), first-stage tail | the same |
 | latch | NMOS | cross-coupled NMOS pair and reset devices (row of groups) | the same |
 | pulse | NMOS | equaliser switch (centred), clock inverter, delay, NAND and driver devices | the same |
 | latch_p | PMOS | cross-coupled PMOS pair, precharge pair (mirrored), latch tail | the same |
 | pulse_p | PMOS | equaliser switch (centred), clock inverter, delay, NAND and driver devices | the same |
-| loads | PMOS | diode loads (pair), bleeds (mirrored), PMOS bias diode, gate source | diode loads (pair) |
+| loads | PMOS | diode loads (pair), bleeds (mirrored), PMOS bias diode, gate source | diode loads (pair), PMOS tail |
+| preamplifier_p | PMOS | none | PMOS pair (pair), fold keep-alive sources (mirrored), sense load |
 
 A matched pair is drawn by the pair generator on the axis, as a common
 centroid where each device has an even number of fingers and interdigitated
@@ -552,26 +596,31 @@ preamplifier. The cell holds 76.8 um2 of gate, so the gates fill only 5% of
 it.
 
 The point that the search chose (the plain stage, candidate plain+all below),
-with its tail bypass, is drawn by `make floorplan`. Its Magic DRC count is 0
-and its klayout.db box agrees to the grid:
+with the PMOS pair of the section on the comparator's schematic, is drawn by
+`make floorplan`. Its Magic DRC count is 0 and its klayout.db box agrees to the
+grid:
 
 | Row | Width | Height | Gate area |
 |---|---|---|---|
-| bias | 7.20 um | 10.47 um | 8.00 um2 |
+| bias | 8.25 um | 10.47 um | 8.08 um2 |
 | preamplifier | 8.22 um | 8.91 um | 4.00 um2 |
-| coupling | 2.73 um | 1.83 um | 0.64 um2 |
-| double_tail | 6.49 um | 10.50 um | 2.13 um2 |
-| latch | 5.96 um | 4.66 um | 0.88 um2 |
-| pulse | 6.94 um | 2.53 um | 0.63 um2 |
-| latch_p | 6.35 um | 9.31 um | 1.17 um2 |
-| pulse_p | 5.52 um | 3.53 um | 0.75 um2 |
-| loads | 6.25 um | 8.11 um | 1.48 um2 |
+| coupling | 8.59 um | 2.13 um | 1.08 um2 |
+| double_tail | 9.41 um | 10.50 um | 2.73 um2 |
+| latch | 7.88 um | 4.66 um | 2.88 um2 |
+| pulse | 7.76 um | 2.53 um | 1.08 um2 |
+| latch_p | 7.91 um | 9.31 um | 1.44 um2 |
+| pulse_p | 7.62 um | 3.53 um | 4.30 um2 |
+| loads | 8.17 um | 8.11 um | 5.52 um2 |
+| preamplifier_p | 7.62 um | 7.21 um | 0.38 um2 |
 
-The coupling row holds the tail bypass, mirrored about the axis next to the
-input pair, and the packing put the NAND's driver beside it. The box is
-9.880 um by 65.480 um, or 646.9 um2: 166.9 um2 (35%) over the budget and
-46.9 um2 over the 600 um2 row. The coupling row adds 2.07 um of height and
-20.4 um2. The widest rows are preamplifier, bias and pulse.
+Rules place the groups, and the packing moves the unmatched arrays (the sense
+device and its load, the PMOS tail, the fold leaks and the devices of the
+clock and pulse logic) between rows of their kind to even the widths. The box
+is 11.550 um by 73.230 um, or 845.8 um2: 365.8 um2 (76%) over the budget and
+245.8 um2 over the 600 um2 row. The row of the PMOS pair adds 7.21 um of
+height, and the fold devices and leaks widen the rows. The stage with the tail
+bypass in its place drew 646.9 um2. The widest rows are double_tail, coupling
+and bias.
 
 ![Floorplan of the chosen point](floorplan.png)
 
@@ -593,12 +642,12 @@ These runs show how far the drawing levers reach:
 |---|---|
 | B3, as above | 1519.0 um2 |
 | B3 with `--study all` (every pair with low shields, shared diffusion where it balances) | 1209.9 um2 |
-| `make floorplan` (the chosen plain point with its tail bypass) | 646.9 um2 |
-| `python3 -m iguardmatch.sizing.area --study all` (the same, dense pairs) | 562.5 um2 |
+| `make floorplan` (the chosen plain point with its PMOS pair) | 845.8 um2 |
+| `python3 -m iguardmatch.sizing.area --study all` (the same, dense pairs) | 689.7 um2 |
 
 A study run writes no GDS and names the dense drawings that would need a new
 sign-off point. To reach 480 um2 at a width near 10 um, the rows must total
-about 43 um of height inside the rings and their gaps, against 60 um now, so
+about 43 um of height inside the rings and their gaps, against 67 um now, so
 rows must merge as well:
 
 - Give the groups of a row one finger width, so that more of them share a
@@ -721,10 +770,10 @@ CLK falling edge as the delay bench does) gave:
 | delay_threshold_range | at most 300 ps | ss_cold wrong, up to 384.8 ps at ss_hot | 7 of 14 wrong, up to 379.8 ps |
 
 These figures, and those below, are of the point as the search chose it. The
-design file has since given it the tail bypass of the section on the
-comparator's schematic. The sign-off figures with the bypass are on the page
+design file has since given it the PMOS pair of the section on the
+comparator's schematic. The sign-off figures with the PMOS pair are on the page
 "Comparator benches", and its floorplan is above. The search itself has not
-been run again.
+been run again, and it does not know the PMOS pair.
 
 The chosen point against every budget of the architecture's sizing table:
 
