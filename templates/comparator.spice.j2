@@ -47,8 +47,9 @@ V{{ name }}_SHIFT {{ g }} {{ name }}_G {{ shifts[name] }}
 * current is folded through an NMOS mirror into the load on the other side, so that INP
 * moves AN as the NMOS pair does. XMA1 and XMA2 keep a quarter of the PMOS tail current
 * in each fold diode, so that neither fold node collapses when the pair steers fully,
-* and XMSF equalises the fold nodes with AN and AP. Above the low end TP sits high, XMS
-* is off, and the leaks XMD1 and XMD2 hold the fold nodes and the mirrors off.
+* and XMSF equalises the fold nodes in the pulse that equalises AN and AP. Above the
+* low end TP sits high, XMS is off, and the leaks XMD1 and XMD2 hold the fold nodes and
+* the mirrors off.
 {{ m("XMS", "PD", "IBIAS", "TP", "VSS", "sense") }}
 {{ m("XMSL", "PD", "PD", "VDD", "VDD", "sense_load") }}
 {{ m("XMTQ", "TQ", "PD", "VDD", "VDD", "tail_p") }}

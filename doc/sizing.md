@@ -506,9 +506,9 @@ in a row and say how it is drawn. The rules cover both input stages.
 | latch | NMOS | cross-coupled NMOS pair and reset devices (row of groups) | the same |
 | pulse | NMOS | equaliser switch (centred), clock inverter, delay, NAND and driver devices | the same |
 | latch_p | PMOS | cross-coupled PMOS pair, precharge pair (mirrored), latch tail | the same |
-| pulse_p | PMOS | equaliser switch (centred), clock inverter, delay, NAND and driver devices | the same |
-| loads | PMOS | diode loads (pair), bleeds (mirrored), PMOS bias diode, gate source | diode loads (pair), PMOS tail |
-| preamplifier_p | PMOS | none | PMOS pair (pair), fold keep-alive sources (mirrored), sense load |
+| pulse_p | PMOS | equaliser switch (centred), clock inverter, delay, NAND and driver devices | the same, and the fold keep-alive sources (mirrored) |
+| loads | PMOS | diode loads (pair), bleeds (mirrored), PMOS bias diode, gate source | diode loads (pair) |
+| preamplifier_p | PMOS | none | PMOS pair (pair), sense load, PMOS tail |
 
 A matched pair is drawn by the pair generator on the axis, as a common
 centroid where each device has an even number of fingers and interdigitated
